@@ -23,7 +23,7 @@ efbb FBBSOURCE 0 VDD 0 {fbb}
 rfbb FBBSOURCE FBB 1k
 
 * blocks
-xpair VG VG S DRAIN DRAIN WELLPAIR DRAIN inpair
+xpair VG VG S DRAIN DRAIN WELLPAIR DRAIN 0 inpair
 vwellpair WELL WELLPAIR 0
 vsgen S SGEN 0
 xgen VDDGEN 0 SGEN IB GEN bulkgen

@@ -204,7 +204,7 @@ vwell well 0 {v_well}
 vvfold vfold 0 {v_vfold}
 xcaps 0 cp cn fp fn gp gn capbank
 xpseudo vcm gp gn pseudores
-xpair gp gn s xp xn well vfold inpair
+xpair gp gn s xp xn well vfold 0 inpair
 
 * choppers held in phase 1 with both inputs on one swept source, each leg loaded by a test current
 vp1 p1 0 {vdd}
@@ -275,7 +275,7 @@ vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vo1 o1 0 {v_o1}
 hsense sense 0 vo1 1
-xpair gp gn s xp xn well vfold inpair
+xpair gp gn s xp xn well vfold 0 inpair
 xchopout vdd 0 xp xn ap an yp yn zp zn p1 p1b p2 p2b chop_out
 xfold vdd 0 s xp xn ap an yp yn zp zn o1 vbp vbn vbnc vbpc fold
 

@@ -9,10 +9,10 @@ xcaps VSS CP CN FP FN VGP VGN capbank
 xpseudo VCM VGP VGN pseudores
 
 * ota: VGP is the non-inverting input in phase 1
-xpair VGP VGN S XP XN WELL VFOLD inpair
+xpair VGP VGN S XP XN WELL VFOLD VSS inpair
 xchopout VDD VSS XP XN AP AN YP YN ZP ZN P1 P1B P2 P2B chop_out
 xfold VDD VSS S XP XN AP AN YP YN ZP ZN O1 VBP VBN VBNC VBPC fold
-xstage2 VDD VSS O1 OUT VBP stage2
+xstage2 VDD VSS O1 OUT VBP PG stage2
 
 * bias and forward body bias
 xbetaref VDD VSS VBP VBN VBNC VBPC VFOLD IB betaref

@@ -1,4 +1,5 @@
-.subckt inpair VGP VGN S DP DN WELL VFOLD
+.subckt inpair VGP VGN S DP DN WELL VFOLD VSS
+* VSS is the substrate ring around the well; no schematic device connects to it
 * input pair, low-threshold pfet in its own n-well (WELL)
 * 1 uA a side near IC = 1: 4 x 14/2 a side gives gm ~ 18 uS, gm/Id ~ 18 /V
 * L = 2 um keeps the low-threshold bin; shorter bins sit ~0.2 V higher

@@ -1,4 +1,4 @@
-.subckt stage2 VDD VSS O1 OUT VBP
+.subckt stage2 VDD VSS O1 OUT VBP PG
 * common source, 1.5 uA; gm2 ~ 33 uS puts p2 near 3.5 GBW into the 5 pF ADC load
 * its Vgs (~0.55 V) sets O1, which must stay above the folding nodes plus the cascode's saturation
 xcs OUT O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
