@@ -1,10 +1,10 @@
 .subckt ccia VDD VSS INP INN VCM OUT PHI1 PHI2 FBB
 * clocks
-xclk VDD VSS PHI1 PHI2 P1 P1B P2 P2B clkbuf
+xclk VDD VSS PHI1 PHI2 HOLD P1 P1B P2 P2B clkbuf
 
 * input and feedback paths
 xchopin VDD VSS INP INN CP CN P1 P1B P2 P2B chop_in
-xchopfb VDD VSS OUT VCM FP FN P1 P1B P2 P2B chop_fb
+xchopfb VDD VSS OF VCM FP FN P1 P1B P2 P2B chop_fb
 xcaps VSS CP CN FP FN VGP VGN capbank
 xpseudo VCM VGP VGN pseudores
 
@@ -13,6 +13,9 @@ xpair VGP VGN S XP XN WELL VFOLD VSS inpair
 xchopout VDD VSS XP XN AP AN YP YN ZP ZN P1 P1B P2 P2B chop_out
 xfold VDD VSS S XP XN AP AN YP YN ZP ZN O1 VBP VBN VBNC VBPC fold
 xstage2 VDD VSS O1 OUT VBP PG stage2
+
+* power-on settling
+xsettle VDD VSS VBP VCM VGP VGN PG OUT OF HOLD settle
 
 * bias and forward body bias
 xbetaref VDD VSS VBP VBN VBNC VBPC VFOLD IB betaref

@@ -1,0 +1,80 @@
+.subckt settle VDD VSS VBP VCM VGP VGN PG OUT OF HOLD
+
+* supply detector
+* The trip is two low-threshold Vgs plus I*R at the reference's PTAT current, so the
+* diodes' fall with temperature and the drop's rise cancel: about 1.5 V rising and
+* 1.4 V falling at every corner, where two bare Vgs would spread by 0.3 V.
+xsource X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half a reference unit, 0.12 uA at 27 C
+xdrop1 X D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, 0.44 V at 27 C
+xdrop2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=950
+xdrop3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=950
+xdrop4 D3 H VSS sky130_fd_pr__res_high_po w=0.35 l=950
+xhysteresis H A VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ shorted once the supply is good, for about 0.1 V of hysteresis
+xbypass H GOODB A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdiode1 A A B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdiode2 B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* the stack's current against three quarters of the source: Y falls once xsource saturates
+xcopy Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xthreshold Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=1.5 as=0.65 ad=0.65 ps=5.08 pd=5.08
+xfilter Y VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: the load gate's tie couples O1's swings into VBP, and Y must not reset the timer on them
+xgoodp GOOD Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgoodn GOOD Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgoodbp GOODB GOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgoodbn GOODB GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* timer, held at 0 V until the supply is good
+* Without reference current it never runs, so the ties hold through the whole ramp.
+xcharge1 C1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ twelve in series for about 0.4 nA, where the narrow channel runs several times the unit's density
+xcharge2 C2 VBP C1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge3 C3 VBP C2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge4 C4 VBP C3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge5 C5 VBP C4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge6 C6 VBP C5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge7 C7 VBP C6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge8 C8 VBP C7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge9 C9 VBP C8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge10 C10 VBP C9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge11 C11 VBP C10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcharge12 T VBP C11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xreset T GOODB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long, so its leakage at 85 C stays well under the charge current
+xtimer T VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlatch T LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ takes T to VDD after the last release, so no skewed inverter idles half on; xreset overrides it
+
+* releases at three thresholds of T: the gate ties, then the clocks and OUT, then the load gate
+xtiep TA T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ skewed low
+xtien TA T VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtiebp TIEB TA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtiebn TIEB TA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtiep2 TIE TIEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtien2 TIE TIEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xholdp HA T VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ balanced
+xholdn HA T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xholdbp HOLDB HA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xholdbn HOLDB HA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xholdp2 HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xholdn2 HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xloadp LA T VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ skewed high
+xloadn LA T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xloadbp LOADB LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xloadbn LOADB LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xloadp2 LOAD LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xloadn2 LOAD LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* gate ties to VCM
+* Both sides of an open tie sit at VCM, so it leaks almost nothing onto the 30 Gohm gates.
+xgpn VGP TIE VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgpp VGP TIEB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgnn VGN TIE VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgnp VGN TIEB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* load gate tie to VBP, released once the closed loop has put O1 back at its operating point
+xpgn PG LOAD VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpgp PG LOADB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* feedback opened from OUT
+* While HOLD is high every chopper switch of chop_in and chop_fb conducts, so CP and CN sit at the
+* inputs' mean and FP, FN and OF at VCM, and none of them stores a differential.
+xofn OUT HOLDB OF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xofp OUT HOLD OF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends settle
