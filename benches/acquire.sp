@@ -2,8 +2,9 @@ CCIA acquire: SAR ADC sampling kick, error of the sample at the end of acquisiti
 .include chopped.inc
 .include ../spice/ccia.spice
 
-vsigp sigp 0 {vdd/2+2.5m}
-vsign sign 0 {vdd/2-2.5m}
+* inputs at the common mode while the operating point is solved, +-2.5 mV from 20 us
+vsigp sigp 0 pwl(0 {vdd/2} 20u {vdd/2} 21u {vdd/2+2.5m})
+vsign sign 0 pwl(0 {vdd/2} 20u {vdd/2} 21u {vdd/2-2.5m})
 
 * sar adc input: 1 kohm, a sampling gate and 5 pF of MIM discharged to 0 V
 * one conversion: the gate closes at 1.5 ms onto the discharged capacitor and stays closed
@@ -31,7 +32,7 @@ xcsr csr 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control
 set num_threads=1
-save v(out) v(cs) v(csr)
+save v(out) v(vcm) v(cs) v(csr)
 tran 0.1u 1.71m 0 0.2u
 
 * the sample after t of acquisition against the tracking reference at the same instant
@@ -43,17 +44,36 @@ meas tran e100 find diff at=1.60m
 meas tran e200 find diff at=1.70m
 meas tran outmin min v(out) from=1.5m to=1.6m
 meas tran outbefore avg v(out) from=1.4m to=1.5m
+meas tran openmax max v(out) from=1m to=1.5m
+meas tran openmin min v(out) from=1m to=1.5m
+meas tran openavg avg v(out) from=1m to=1.5m
+meas tran vcmavg avg v(vcm) from=1m to=1.5m
 let err10_uv = e10*1e4
 let err20_uv = e20*1e4
 let err50_uv = e50*1e4
 let err100_uv = e100*1e4
 let err200_uv = e200*1e4
 let kick_mv = (outbefore - outmin)*1e3
+let open_ripple_mv = (openmax - openmin)*1e3
+let open_out_mv = (openavg - vcmavg)*1e3
 echo "err10_uv = $&err10_uv"
 echo "err20_uv = $&err20_uv"
 echo "err50_uv = $&err50_uv"
 echo "err100_uv = $&err100_uv"
 echo "err200_uv = $&err200_uv"
 echo "kick_mv = $&kick_mv"
+echo "open_ripple_mv = $&open_ripple_mv"
+echo "open_out_mv = $&open_out_mv"
+
+* gate open: OUT 0.3 us ahead of each of the twenty phase changes from 1 ms, on the 0.1 us grid
+linearize v(out)
+let late = vector(20)
+let k = 0
+while k < 20
+  let late[k] = v(out)[10247 + k*250]
+  let k = k + 1
+end
+let open_late_mv = (vecmax(late) - vecmin(late))*1e3
+echo "open_late_mv = $&open_late_mv"
 .endc
 .end

@@ -6,9 +6,10 @@ CCIA bandwidth: chopped gain at 1 kHz over the DC gain
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* +-4 mV steps for the dc gain, then a 4 mV sine at 1 kHz from 1.6 ms
-vstepp sigp sinp pwl(0 {vdd/2+2m} 0.8m {vdd/2+2m} 0.81m {vdd/2-2m} 1.6m {vdd/2-2m} 1.61m {vdd/2})
-vstepn sign sinn pwl(0 {vdd/2-2m} 0.8m {vdd/2-2m} 0.81m {vdd/2+2m} 1.6m {vdd/2+2m} 1.61m {vdd/2})
+* inputs at the common mode while the operating point is solved, then +-4 mV steps for the dc gain
+* from 20 us and a 4 mV sine at 1 kHz from 1.6 ms
+vstepp sigp sinp pwl(0 {vdd/2} 20u {vdd/2} 21u {vdd/2+2m} 0.8m {vdd/2+2m} 0.81m {vdd/2-2m} 1.6m {vdd/2-2m} 1.61m {vdd/2})
+vstepn sign sinn pwl(0 {vdd/2} 20u {vdd/2} 21u {vdd/2-2m} 0.8m {vdd/2-2m} 0.81m {vdd/2+2m} 1.6m {vdd/2+2m} 1.61m {vdd/2})
 vsinp sinp 0 sin(0 2m 1k 1.6m)
 vsinn sinn 0 sin(0 -2m 1k 1.6m)
 
@@ -30,5 +31,6 @@ let vc = 2*mean(v(out)*wc)/mean(win)
 let gain_ac = sqrt(vs^2 + vc^2)/4m
 let rel_1khz_db = 20*log10(gain_ac/tran1.gain_dc)
 echo "rel_1khz_db = $&rel_1khz_db"
+
 .endc
 .end
