@@ -32,5 +32,13 @@ let gain_ac = sqrt(vs^2 + vc^2)/4m
 let rel_1khz_db = 20*log10(gain_ac/tran1.gain_dc)
 echo "rel_1khz_db = $&rel_1khz_db"
 
+* -3 dB frequency of a single pole through the 1 kHz point
+let excess = 10^(-rel_1khz_db/10) - 1
+if excess > 0
+  let f3db_hz = 1k/sqrt(excess)
+  echo "f3db_hz = $&f3db_hz"
+else
+  echo "no roll-off at 1 kHz ($&rel_1khz_db dB): no f3db_hz printed"
+end
 .endc
 .end
