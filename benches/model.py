@@ -14,13 +14,17 @@ import ccia_model as model  # noqa: E402
 CHOP_HZ = 20e3
 DEAD_TIME = 200e-9
 SOURCE_OHM = 1e3
-VCM_OHM = 10e3
 STEP_SPAN = 10e-3
 SWEEP_V = 0.6
 SWEEP_MARGIN_V = 0.05
 SAMPLES = range(1, 11)
 BALANCE_V = 0.05
 LOW_PHASE_DEG = 5.0
+
+# the chopped.inc clocks: an active phase ends 24.78 us into every half period
+PHASE_END = 24.78e-6
+LATE = 0.08e-6
+RIPPLE_SPAN = (0.5e-3, 1.0e-3)
 
 # ngspice prints these and carries on, so they are looked for in its output
 TROUBLE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix|no convergence",
@@ -151,36 +155,40 @@ alter {current} acmag = 0
 """
 
 
-def ota_deck(env, seed=None):
-    nominal = seed is None
+def ota_deck(env, seed=None, loop=None):
+    # seed draws one of the nominal run's own samples, and a sample run's header carries its mismatch
+    nominal = seed is None and not mismatched(env)
+    loop = nominal if loop is None else loop
     lines = ["CCIA model: OTA in unity feedback, choppers static in either phase", includes(env, seed)]
-    if not nominal:
+    if seed is not None:
         lines.append(".param mc_mm_switch=1\n")
     lines += [f".include {env['top']}", OTA_SOURCES, ".control", "set num_threads=1"]
 
     lines += ["op", "let vddv = v(vdd)", "let vos_1 = v(out) - v(xdut.vgp)", "let balance_1 = v(out) - v(vcm)"]
     if nominal:
         lines += [f"let {name} = v({node})" for name, node in OTA_NODES.items()]
+    if loop:
         lines.append(LOOP_GAIN.format(point="lpn", voltage="vinjn", current="iinjn", first="ac1", phase=1,
                                       fchop=CHOP_HZ))
 
     lines += ["alter vphi1 dc = 0", "alter vphi2 dc = op1.vddv", "alter rloopn = 1e30", "alter rloopp = 1",
               "alter vinjn acmag = 0", "alter vinjp acmag = 1",
               "op", "let vos_2 = v(out) - v(xdut.vgn)", "let balance_2 = v(out) - v(vcm)"]
-    if nominal:
+    if loop:
         lines.append(LOOP_GAIN.format(point="lpp", voltage="vinjp", current="iinjp", first="ac3", phase=2,
                                       fchop=CHOP_HZ))
 
-    names = ota_names(nominal)
+    names = ota_names(nominal, loop)
     lines += [f'echo "result {name} $&{vector}"' for name, vector in names.items()]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), list(names)
 
 
-def ota_names(nominal):
+def ota_names(nominal, loop):
     names = {f"{name}_{phase}": f"op{phase}.{name}_{phase}" for name in ("vos", "balance") for phase in (1, 2)}
     if nominal:
         names.update({name: f"op1.{name}" for name in OTA_NODES})
+    if loop:
         for phase, plot in ((1, "ac2"), (2, "ac4")):
             names.update({f"{name}_{phase}": f"{plot}.{name}_{phase}" for name in ("a0", "phase0", "tchop")})
     return names
@@ -308,19 +316,35 @@ meas tran vpos avg v(out) from=1.5m to=2m
 meas tran vneg avg v(out) from=2.5m to=3m
 meas tran vcmpos avg v(vcm) from=1.5m to=2m
 meas tran vcmneg avg v(vcm) from=2.5m to=3m
-meas tran outmax max v(out) from=2.5m to=3m
-meas tran outmin min v(out) from=2.5m to=3m
 echo "result vpos $&vpos"
 echo "result vneg $&vneg"
 echo "result vcmpos $&vcmpos"
 echo "result vcmneg $&vcmneg"
-echo "result outmax $&outmax"
-echo "result outmin $&outmin"
 .endc
 .end
 """
 
-TRANSIENT_NAMES = ["vpos", "vneg", "vcmpos", "vcmneg", "outmax", "outmin"]
+TRANSIENT_NAMES = ["vpos", "vneg", "vcmpos", "vcmneg"]
+
+RIPPLE = """
+* adc input, always tracking
+radc out adc 1k
+xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+vsigp sigp 0 {vdd/2}
+vsign sign 0 {vdd/2}
+
+.control
+set num_threads=1
+save v(out)
+tran 0.1u 1m 0 0.5u
+linearize v(out)
+wrdata ripple.txt v(out)
+let points = length(v(out))
+echo "result points $&points"
+.endc
+.end
+"""
 
 
 # the bench
@@ -340,22 +364,31 @@ def environment():
             env[key] = float(setting(name))
         except ValueError:
             raise Failed(f"{name} reads '{os.environ[name]}'")
+    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
     for key in ("top", "chopped"):
         if not env[key].is_file():
             raise Failed(f"no {env[key]}")
     return env
 
 
+def check_loop(ota, deck):
+    for phase in (1, 2):
+        if abs(ota[f"balance_{phase}"]) > BALANCE_V:
+            raise Failed(f"{deck}: OUT sits {ota[f'balance_{phase}'] * 1e3:.1f} mV from VCM in phase {phase}")
+        if ota[f"a0_{phase}"] <= 1 or abs(ota[f"phase0_{phase}"]) > LOW_PHASE_DEG:
+            raise Failed(f"{deck}: the loop gain sweep does not start below the dominant pole in phase {phase}")
+        if ota[f"tchop_{phase}"] <= 0:
+            raise Failed(f"{deck}: no loop gain at the chopping frequency in phase {phase}")
+
+
+def mismatched(env):
+    return bool(env.get("seed"))
+
+
 def operating_point(env):
     text, names = ota_deck(env)
     ota = simulate(env["dir"], "ota", text, names)
-    for phase in (1, 2):
-        if abs(ota[f"balance_{phase}"]) > BALANCE_V:
-            raise Failed(f"ota: OUT sits {ota[f'balance_{phase}'] * 1e3:.1f} mV from VCM in phase {phase}")
-        if ota[f"a0_{phase}"] <= 1 or abs(ota[f"phase0_{phase}"]) > LOW_PHASE_DEG:
-            raise Failed(f"ota: the loop gain sweep does not start below the dominant pole in phase {phase}")
-        if ota[f"tchop_{phase}"] <= 0:
-            raise Failed(f"ota: no loop gain at the chopping frequency in phase {phase}")
+    check_loop(ota, "ota")
     return ota, {name: ota[name] for name in OTA_NODES}
 
 
@@ -414,6 +447,45 @@ def transistors(env):
     return values, span / STEP_SPAN
 
 
+def triangle(time, out, fchop, span):
+    """Mean step of OUT between the ends of consecutive active phases, which leaves out the glitches
+    at the phase changes and a slow drift."""
+    half = 1 / (2 * fchop)
+    first = math.ceil((span[0] - PHASE_END + LATE) / half)
+    last = math.floor((span[1] - PHASE_END + LATE) / half)
+    if last - first < 2 or time[0] > span[0] or time[-1] < span[1] or np.any(np.diff(time) <= 0):
+        raise Failed("ripple: the waveform does not cover whole chopping periods")
+    instants = PHASE_END - LATE + half * np.arange(first, last + 1)
+    late = np.interp(instants, time, out)
+    return float(np.mean(np.abs(np.diff(late))))
+
+
+def sample_figures(env):
+    text, names = ota_deck(env, loop=True)
+    ota = simulate(env["dir"], "ota_sample", text, names)
+    check_loop(ota, "ota_sample")
+    _, chopped = model.split_offset(ota["vos_1"], ota["vos_2"])
+    gbw = CHOP_HZ * (ota["tchop_1"] + ota["tchop_2"]) / 2
+    predicted = model.ripple(chopped, gbw, CHOP_HZ, DEAD_TIME)
+
+    text = ("CCIA model: whole amplifier chopping, inputs at the common mode\n" + includes(env)
+            + f".include {env['top']}\n.include {env['chopped']}\n" + RIPPLE)
+    values = simulate(env["dir"], "ripple", text, ["points"])
+    table = read_columns(Path(env["dir"]) / "ripple.txt", "ripple")
+    if table.shape[0] != int(values["points"]):
+        raise Failed(f"ripple: {table.shape[0]} rows written for {int(values['points'])} points")
+    measured = triangle(table[:, 0], table[:, 1], CHOP_HZ, RIPPLE_SPAN)
+    if measured <= 0:
+        raise Failed("ripple: OUT does not move between phases")
+    return {
+        "vos_chopped_uv": chopped * 1e6,
+        "gbw_khz": gbw * 1e-3,
+        "ripple_model_mv": predicted * 1e3,
+        "ripple_transistor_mv": measured * 1e3,
+        "ripple_ratio": predicted / measured,
+    }
+
+
 def figures(env):
     ota, op = operating_point(env)
     caps = blocks(env, op)
@@ -424,18 +496,9 @@ def figures(env):
     cin, cfb, cp = caps["cin"], caps["cfb"], caps["cp"]
     a0 = model.chopped_gain(ota["a0_1"], ota["a0_2"])
     gbw = CHOP_HZ * (ota["tchop_1"] + ota["tchop_2"]) / 2
-    # the feedback plates travel between VCM and OUT, where the switches are far stronger than at mid-rail
-    volts, ron_in, ron_out, ron_vcm = caps["switches"].T
-    swing = cin / cfb * STEP_SPAN / 2
-    vcm = op["v_vcm"]
-    if vcm - swing < volts[0] or vcm + swing > volts[-1]:
-        raise Failed(f"blocks: the switch sweep does not cover OUT at VCM +-{swing:.3f} V")
-    travel = [(vcm - swing, vcm), (vcm, vcm + swing)]
-    ron_fb = sum(model.mean_resistance(volts, ohms, *span) for ohms in (ron_out, ron_vcm) for span in travel) / 2
+    volts, ron_in = caps["switches"][:, 0], caps["switches"][:, 1]
     ron_source = float(np.interp(env["vdd"] / 2, volts, ron_in))
-    input_path = (2 * (SOURCE_OHM + ron_source), caps["ccp"])
-    feedback_path = (VCM_OHM + ron_fb, caps["cfp"])
-    gain_model = model.closed_loop_gain(cin, cfb, cp, a0, CHOP_HZ, DEAD_TIME, input_path, feedback_path)
+    gain_model = model.closed_loop_gain(cin, cfb, cp, a0)
 
     residual, _ = model.split_offset(ota["vos_1"], ota["vos_2"])
     vos_sigma = float(np.std(offsets[:, 1], ddof=1))
@@ -454,13 +517,11 @@ def figures(env):
         "gm1_us": caps["gm1"] * 1e6,
         "rin_mohm": model.chopped_resistance(caps["ccp"], CHOP_HZ, DEAD_TIME) * 1e-6,
         "ron_in_kohm": ron_source * 1e-3,
-        "ron_fb_kohm": ron_fb / 2 * 1e-3,
         "gain_model_db": model.db(gain_model),
         "gain_transistor_db": model.db(gain_transistor),
         "gain_diff_db": model.db(gain_model) - model.db(gain_transistor),
         "vos_sigma_uv": vos_sigma * 1e6,
-        "ripple_model_mv": model.ripple(vos_sigma, gbw, CHOP_HZ, DEAD_TIME) * 1e3,
-        "ripple_transistor_mv": (measured["outmax"] - measured["outmin"]) * 1e3,
+        "ripple_sigma_mv": model.ripple(vos_sigma, gbw, CHOP_HZ, DEAD_TIME) * 1e3,
         "offset_model_uv": model.input_offset(residual, cin, cfb, cp) * 1e6,
         "offset_sigma_model_uv": model.input_offset(residual_sigma, cin, cfb, cp) * 1e6,
         "offset_transistor_uv": midpoint / gain_transistor * 1e6,
@@ -470,7 +531,8 @@ def figures(env):
 
 def main():
     try:
-        values = figures(environment())
+        env = environment()
+        values = sample_figures(env) if mismatched(env) else figures(env)
         for name, value in values.items():
             if not math.isfinite(value):
                 raise Failed(f"{name} is not finite")

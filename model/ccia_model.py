@@ -34,24 +34,9 @@ def chopped_resistance(capacitance, fchop, dead_time):
     return active_time(fchop, dead_time) / capacitance
 
 
-def mean_resistance(volts, ohms, start, stop):
-    grid = np.linspace(start, stop, 201)
-    return float(np.mean(np.interp(grid, volts, ohms)))
-
-
-def loading(series_resistance, capacitance, fchop, dead_time):
-    # rin / (rin + r) for the chopped input resistance rin = ta / c: every edge moves c dv through r,
-    # and the ota only integrates outside the dead time, when the current choppers short both paths
-    return 1 / (1 + series_resistance * capacitance / active_time(fchop, dead_time))
-
-
-def closed_loop_gain(cin, cfb, cp, a0, fchop, dead_time, input_path=(0.0, 0.0), feedback_path=(0.0, 0.0)):
+def closed_loop_gain(cin, cfb, cp, a0):
     beta = feedback_factor(cin, cfb, cp)
-    ideal = cin / cfb
-    finite_gain = 1 / (1 + 1 / (a0 * beta))
-    source = loading(*input_path, fchop, dead_time)
-    feedback = loading(*feedback_path, fchop, dead_time)
-    return ideal * finite_gain * source / feedback
+    return cin / cfb / (1 + 1 / (a0 * beta))
 
 
 def closed_loop_gain_db(*arguments, **keywords):

@@ -14,23 +14,29 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import ccia_model as model  # noqa: E402
 
+sys.path.insert(0, str(CASES))
+from triangle_wave import triangle_wave  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("model_bench", BENCH)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 FCHOP = 20e3
 
+# the triangle is read 0.08 us before the end of each 24.78 us ramp
+READ = 1 - 2 * 0.08 / 24.78
+
 
 # closed-loop gain
 
 def test_ideal_gain_is_40_db():
-    assert model.closed_loop_gain_db(100.0, 1.0, 7.0, math.inf, FCHOP, 0.0) == pytest.approx(40.0, abs=1e-12)
+    assert model.closed_loop_gain_db(100.0, 1.0, 7.0, math.inf) == pytest.approx(40.0, abs=1e-12)
 
 
 def test_finite_loop_gain():
     beta = model.feedback_factor(100.0, 1.0, 7.0)
     assert beta == pytest.approx(1 / 108)
-    gain = model.closed_loop_gain(100.0, 1.0, 7.0, 1000.0, FCHOP, 0.0)
+    gain = model.closed_loop_gain(100.0, 1.0, 7.0, 1000.0)
     assert gain == pytest.approx(100 / (1 + 108 / 1000))
     assert model.db(gain) == pytest.approx(39.1092, abs=1e-4)
 
@@ -38,27 +44,11 @@ def test_finite_loop_gain():
 def test_chopped_input_resistance():
     assert model.chopped_resistance(10e-12, FCHOP, 0.0) == pytest.approx(2.5e6)
     assert model.chopped_resistance(10e-12, FCHOP, 200e-9) == pytest.approx(2.48e6)
-    assert model.loading(2.5e3, 10e-12, FCHOP, 0.0) == pytest.approx(2.5e6 / 2.5025e6)
-
-
-def test_source_loading_lowers_and_feedback_loading_raises():
-    ideal = model.closed_loop_gain(100e-12, 1e-12, 7e-12, math.inf, FCHOP, 200e-9)
-    source = model.closed_loop_gain(100e-12, 1e-12, 7e-12, math.inf, FCHOP, 200e-9, input_path=(2e3, 100e-12))
-    feedback = model.closed_loop_gain(100e-12, 1e-12, 7e-12, math.inf, FCHOP, 200e-9, feedback_path=(2e3, 1e-12))
-    assert source / ideal == pytest.approx(1 / (1 + 2e3 * 100e-12 / 24.8e-6), rel=1e-9)
-    assert feedback / ideal == pytest.approx(1 + 2e3 * 1e-12 / 24.8e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("a0", [(1e4, 1e5), (1e5, 1e4)])
 def test_chopped_gain_averages_the_leaks(a0):
     assert model.chopped_gain(*a0) == pytest.approx(2 / (1e-4 + 1e-5))
-
-
-@pytest.mark.parametrize("span", [(0.4, 0.9), (0.9, 0.4)])
-def test_mean_resistance_over_a_swing(span):
-    volts = np.array([0.0, 1.8])
-    ohms = np.array([1e3, 19e3])
-    assert model.mean_resistance(volts, ohms, *span) == pytest.approx(1e3 + 1e4 * 0.65)
 
 
 # offset and ripple
@@ -77,6 +67,27 @@ def test_split_offset(phases, expected):
 @pytest.mark.parametrize("residual", [10e-6, -10e-6])
 def test_input_offset_keeps_its_sign(residual):
     assert model.input_offset(residual, 100.0, 1.0, 7.0) == pytest.approx(residual * 1.08)
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_triangle_between_phase_ends(rising_first):
+    time, out = triangle_wave(0.04, rising_first=rising_first)
+    assert bench.triangle(time, out, FCHOP, (0.5e-3, 1e-3)) == pytest.approx(0.04 * READ, rel=1e-3)
+    time, out = triangle_wave(0.02, rising_first=rising_first, glitch=0.3)
+    assert bench.triangle(time, out, FCHOP, (0.5e-3, 1e-3)) == pytest.approx(0.02 * READ, rel=2e-3)
+
+
+@pytest.mark.parametrize("span", [(0.5e-3, 1.2e-3), (0.5e-3, 0.53e-3)])
+def test_triangle_refuses_a_short_wave(span):
+    time, out = triangle_wave(0.04)
+    with pytest.raises(bench.Failed):
+        bench.triangle(time, out, FCHOP, span)
+
+
+def test_triangle_refuses_unordered_time():
+    time, out = triangle_wave(0.04)
+    with pytest.raises(bench.Failed):
+        bench.triangle(time[::-1], out[::-1], FCHOP, (0.5e-3, 1e-3))
 
 
 # input noise
@@ -136,7 +147,7 @@ def test_columns_refused(tmp_path, content):
 
 # the whole bench against a stand-in for ngspice
 
-def run_bench(tmp_path, drop=None, **fake):
+def run_bench(tmp_path, drop=None, seed="", **fake):
     folder = tmp_path / "bin"
     folder.mkdir(exist_ok=True)
     ngspice = folder / "ngspice"
@@ -152,6 +163,7 @@ def run_bench(tmp_path, drop=None, **fake):
         "PATH": f"{folder}{os.pathsep}{env['PATH']}",
         "SIGNOFF_DIR": str(run_dir), "SIGNOFF_HEADER": str(run_dir / "header.spice"),
         "SIGNOFF_NETLIST": str(run_dir / "cells.spice"), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_SEED": seed,
     })
     env.update({f"FAKE_{key.upper()}": value for key, value in fake.items()})
     if drop:
@@ -166,7 +178,8 @@ def test_bench_from_recorded_results(tmp_path):
     assert figures["gain_diff_db"] == pytest.approx(figures["gain_model_db"] - figures["gain_transistor_db"], abs=1e-4)
     assert 39.9 < figures["gain_model_db"] < 40.0
     assert figures["cin_pf"] / figures["cfb_ff"] == pytest.approx(0.1)
-    assert figures["ripple_model_mv"] > 0
+    assert figures["ripple_sigma_mv"] > 0
+    assert "ripple_ratio" not in figures
     assert figures["rin_mohm"] == pytest.approx(24.8e-6 / 7.7232e-12 * 1e-6, rel=1e-5)
     assert all(math.isfinite(value) for value in figures.values())
 
@@ -195,3 +208,40 @@ def test_bench_fails_without_its_settings(tmp_path, name):
     code, figures, _ = run_bench(tmp_path, drop=name)
     assert code != 0
     assert figures == {}
+
+
+# one mismatch sample
+
+def test_sample_from_recorded_results(tmp_path):
+    code, figures, error = run_bench(tmp_path, seed="3", ripple="0.04")
+    assert code == 0, error
+    lines = (CASES / "model_results.txt").read_text().splitlines()
+    ota = {name: float(value) for deck, name, value in (line.split() for line in lines if line.startswith("ota_sample "))}
+    chopped = (ota["vos_1"] - ota["vos_2"]) / 2
+    gbw = FCHOP * (ota["tchop_1"] + ota["tchop_2"]) / 2
+    predicted = 2 * math.pi * gbw * abs(chopped) * 24.8e-6
+    assert figures["ripple_transistor_mv"] == pytest.approx(40.0 * READ, rel=1e-3)
+    assert figures["ripple_model_mv"] == pytest.approx(predicted * 1e3, rel=1e-6)
+    assert figures["ripple_ratio"] == pytest.approx(predicted / (0.04 * READ), rel=1e-3)
+    assert "gain_model_db" not in figures
+
+
+@pytest.mark.parametrize("ripple", ["0.02", "0.08"])
+def test_sample_ratio_follows_the_transistors(tmp_path, ripple):
+    _, half, _ = run_bench(tmp_path, seed="3", ripple=ripple)
+    _, whole, _ = run_bench(tmp_path, seed="3", ripple="0.04")
+    assert half["ripple_ratio"] / whole["ripple_ratio"] == pytest.approx(0.04 / float(ripple), rel=1e-3)
+
+
+@pytest.mark.parametrize("fake", [
+    {"answer": "ota_sample:tchop_2:"},
+    {"answer": "ota_sample:balance_1:0.3"},
+    {"answer": "ripple:points:7"},
+    {"ripple": "nan"},
+    {"exit": "1"},
+])
+def test_sample_fails_on_bad_runs(tmp_path, fake):
+    code, figures, error = run_bench(tmp_path, seed="3", **fake)
+    assert code != 0
+    assert figures == {}
+    assert error.startswith("model: ")
