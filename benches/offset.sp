@@ -20,5 +20,11 @@ let outref = v(out) - v(vcm)
 meas tran vout avg outref from=1m to=2m
 let offset_uv = vout/100*1e6
 echo "offset_uv = $&offset_uv"
+
+* ripple over the last ten periods, glitches at the phase changes included
+meas tran outmax max v(out) from=1.5m to=2m
+meas tran outmin min v(out) from=1.5m to=2m
+let ripple_mv = (outmax - outmin)*1e3
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end
