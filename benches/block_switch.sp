@@ -1,6 +1,7 @@
 block_switch: chopper switches, clock buffer, pseudo-resistors and capacitor bank
 * the pseudo-resistors carry femtoamperes at ss, -20 C, so gmin must sit far below their conductance
 .option gmin=1e-18
+.param dcm = 0
 .csparam vsup={vdd}
 .csparam vmid={vdd/2}
 
@@ -34,7 +35,7 @@ vch4p mirror rch4p 1m
 vch4n mirror rch4n 1m
 
 * pseudo-resistor, the VGP side offset by vpr
-vprcm prcm 0 {vdd/2}
+vprcm prcm 0 {vdd/2+dcm}
 vpr prcm prg 1m
 xpr1 prcm prg prcm pseudores
 
@@ -51,9 +52,9 @@ vinp inps 0 {vdd/2+0.5m}
 vinn inns 0 {vdd/2-0.5m}
 rinp inps inp 1k
 rinn inns inn 1k
-vcm vcms 0 {vdd/2}
+vcm vcms 0 {vdd/2+dcm}
 rvcm vcms vcm 10k
-vout out 0 {vdd/2+0.3}
+vout out 0 {vdd/2+dcm+0.3}
 xchin vdd 0 inp inn cp cn p1 p1b p2 p2b chop_in
 xchfb vdd 0 out vcm fp fn p1 p1b p2 p2b chop_fb
 xcap 0 cp cn fp fn vgp vgn capbank
@@ -86,6 +87,8 @@ let hi_fb = vsup - 0.2
 
 * largest on-resistance of the four switches at each point
 dc vsig 0 $&vsup 0.01
+let vcm_v = v(vcm)[0]
+echo "vcm_v = $&vcm_v"
 let r1 = 1m/abs(i(vin1p))/1e3
 let r2 = 1m/abs(i(vin1n))/1e3
 let r3 = 1m/abs(i(vin2p))/1e3

@@ -1,4 +1,5 @@
 CCIA headroom: margin of every stacked device over its saturation voltage, and the input pair's gm
+.param dcm = 0.05
 .include static.inc
 .include ../spice/ccia.spice
 lfix out xdut.vgn 1e12
@@ -6,11 +7,9 @@ lfix out xdut.vgn 1e12
 .control
 set num_threads=1
 
-* VCM at the top of its range (VDD/2 + 50 mV), the least room for the tail
+* VCM at VDD/2 + dcm, by default the top of its range, the least room for the tail
 op
-let vcm_top = v(vdd)/2 + 0.05
-alter vcmsrc dc = $&vcm_top
-op
+echo "vcm_v = $&v(vcm)"
 
 * margins, the smaller of the two sides where there are two
 let tail0 = abs(@m.xdut.xfold.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfold.xtail1.msky130_fd_pr__pfet_01v8[vdsat])

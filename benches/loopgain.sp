@@ -1,4 +1,5 @@
 CCIA loopgain: OTA phase margin in unity feedback with the choppers static, and the 40 dB loop's margin
+.param dcm = 0
 .include static.inc
 .include ../spice/ccia.spice
 
@@ -11,6 +12,8 @@ lfix out xdut.vgn 1e12
 
 .control
 set num_threads=1
+op
+echo "vcm_v = $&v(vcm)"
 alter vsigp acmag = 0
 
 * middlebrook double injection, since the gate side (Cin) is not light against the output

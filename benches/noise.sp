@@ -1,4 +1,5 @@
 CCIA noise: input noise estimate from .noise on the static signal path
+.param dcm = 0
 .include static.inc
 .include ../spice/ccia.spice
 

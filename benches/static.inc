@@ -1,6 +1,6 @@
 * supply, sources and load with the choppers held in phase 1
 vdd vdd 0 {vdd}
-vcmsrc vcms 0 {vdd/2}
+vcmsrc vcms 0 {vdd/2+dcm}
 rvcm vcms vcm 10k
 vsigp sigp 0 {vdd/2} ac 1
 vsign sign 0 {vdd/2}

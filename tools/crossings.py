@@ -2,8 +2,6 @@
 """Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md."""
 
 import argparse
-import itertools
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/crossings.toml"
 SIGNOFF_CONFIG = "signoff/ccia.toml"
-COPIES = "build/crossings/decks"
 OUT = "build/crossings"
 LOGS = "build/crossings/logs"
 RECORD = "doc/crossings.md"
@@ -34,18 +31,15 @@ CROSSINGS = [
     {
         "key": "3",
         "title": "VCM at both ends of its range",
-        "corners": ["ss_cold", "ff_hot"],
+        "corners": ["ss_cold_vcm_low", "ss_cold_vcm_high", "ff_hot_vcm_low", "ff_hot_vcm_high"],
         "benches": ["headroom", "loopgain", "block_bulk", "block_switch"],
-        "at": {"dcm": ["-0.05", "0.05"]},
-        "copies": True,
     },
     {
         "key": "4",
         "title": "supply ramps of 1 us and 10 ms",
-        "corners": ["tt", "ss_cold", "ff_hot"],
+        "corners": ["tt_ramp_1us", "tt_ramp_10ms", "ss_cold_ramp_1us", "ss_cold_ramp_10ms",
+                    "ff_hot_ramp_1us", "ff_hot_ramp_10ms"],
         "benches": ["startup"],
-        "at": {"ramp": ["1e-6", "1e-2"]},
-        "copies": True,
     },
 ]
 
@@ -58,74 +52,9 @@ SAME_QUANTITY = {
     "block_bulk.bias_max_v": "startup.bias_max_v",
 }
 
-# copies of the committed decks: (old, new, occurrences)
-PRINT_VCM = 'echo "vcm_v = $&v(vcm)"\n'
-EDITS = {
-    "static.inc": [
-        ("vcmsrc vcms 0 {vdd/2}\n", "vcmsrc vcms 0 {vdd/2+dcm}\n", 1),
-    ],
-    "headroom.sp": [
-        (".control\n", ".csparam dcm = {dcm}\n\n.control\n", 1),
-        ("let vcm_top = v(vdd)/2 + 0.05\n", "let vcm_top = v(vdd)/2 + dcm\n", 1),
-        ("alter vcmsrc dc = $&vcm_top\nop\n", "alter vcmsrc dc = $&vcm_top\nop\n" + PRINT_VCM, 1),
-    ],
-    "loopgain.sp": [
-        ("set num_threads=1\n", "set num_threads=1\nop\n" + PRINT_VCM, 1),
-    ],
-    "block_switch.sp": [
-        ("vcm vcms 0 {vdd/2}\n", "vcm vcms 0 {vdd/2+dcm}\n", 1),
-        ("vprcm prcm 0 {vdd/2}\n", "vprcm prcm 0 {vdd/2+dcm}\n", 1),
-        ("vout out 0 {vdd/2+0.3}\n", "vout out 0 {vdd/2+dcm+0.3}\n", 1),
-        ("dc vsig 0 $&vsup 0.01\n", 'dc vsig 0 $&vsup 0.01\nlet vcm_v = v(vcm)[0]\necho "vcm_v = $&vcm_v"\n', 1),
-    ],
-    # The committed 0.2 us step would take 50,000 steps over a 10 ms ramp, so the largest step
-    # grows with the ramp up to 2 us. At ss_cold with FBB = 1 the 10 ms run reads the same start
-    # time and S - WELL within 0.2 mV with either step.
-    "startup.sp": [
-        ("pwl(0 0 10u ", "pwl(0 0 {ramp} ", 4),
-        ("pulse(0 {vdd} 20.1u ", "pulse(0 {vdd} {ramp+10.1u} ", 1),
-        ("pulse(0 {vdd} 45.1u ", "pulse(0 {vdd} {ramp+35.1u} ", 1),
-        (".control\n", ".csparam ramp = {ramp}\n.csparam tmax = {min(max(0.2u, ramp/5000), 2u)}\n\n.control\n", 1),
-        ("tran 0.1u 300u 0 0.2u uic\n",
-         "let tstop = ramp + 290e-6\nlet tsettle = ramp + 240e-6\ntran 0.1u $&tstop 0 $&tmax uic\n", 1),
-        ("from=250u to=300u", "from=$&tsettle to=$&tstop", 1),
-        ('  echo "start_us = $&start_us"\n',
-         '  echo "start_us = $&start_us"\n  let after_ramp_us = (tstart - ramp)*1e6\n'
-         '  echo "after_ramp_us = $&after_ramp_us"\n', 1),
-    ],
-}
-
-TITLES = {
-    "headroom.sp": "CCIA headroom with VCM at VDD/2 + dcm",
-    "loopgain.sp": "CCIA loopgain with VCM at VDD/2 + dcm",
-    "block_switch.sp": "block_switch with VCM at VDD/2 + dcm",
-    "startup.sp": "CCIA startup on a supply ramp of length ramp",
-}
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
-
-
-def write_copies():
-    target = ROOT / COPIES
-    target.mkdir(parents=True, exist_ok=True)
-    for name, edits in EDITS.items():
-        text = (ROOT / "benches" / name).read_text()
-        for old, new, count in edits:
-            found = text.count(old)
-            if found != count:
-                sys.exit(f"benches/{name}: expected {count} of {old!r}, found {found}")
-            text = text.replace(old, new)
-
-        lines = text.splitlines(keepends=True)
-        if name in TITLES:
-            lines[0] = f"{TITLES[name]} (copy of benches/{name} written by tools/crossings.py)\n"
-        for index, line in enumerate(lines):
-            if line.startswith(".include ") and line.split()[1] not in EDITS:
-                source = ROOT / "benches" / line.split()[1]
-                lines[index] = f".include {os.path.relpath(source, target)}\n"
-        (target / name).write_text("".join(lines))
 
 
 def load_config(path):
@@ -140,10 +69,6 @@ def load_config(path):
 def command_for(crossing, bench, signoff):
     command = [signoff, "sim", CONFIG, bench, "--corner", ",".join(crossing["corners"]),
                "-j", "2", "--out", f"{OUT}/{crossing['key']}/{bench}"]
-    if crossing.get("copies"):
-        command += ["-D", f"decks={COPIES}"]
-    for name, values in crossing.get("at", {}).items():
-        command += ["--at", f"{name}={','.join(values)}"]
     if bench not in NO_FBB:
         command += ["--at", "fbb=0,1"]
     return command
@@ -157,13 +82,15 @@ def run_bench(command, log):
     print(result.stdout, end="", flush=True)
 
 
-def parse_runs(bench, text):
+def parse_runs(bench, text, corners):
     runs = []
     for line in text.splitlines():
         match = RUN_LINE.match(line)
         if not match or match.group(1) != bench:
             continue
-        settings = dict(item.split("=") for item in match.group(3).split())
+        # a corner's own parameters come first, as the deck's settings
+        settings = {name: str(value) for name, value in corners[match.group(2)].get("params", {}).items()}
+        settings.update(item.split("=") for item in match.group(3).split())
         figures, problems = {}, []
         for item in match.group(4).split(", "):
             figure = FIGURE.match(item.strip())
@@ -179,10 +106,7 @@ def parse_runs(bench, text):
 
 
 def expected_runs(crossing, bench):
-    settings = list(crossing.get("at", {}).values())
-    if bench not in NO_FBB:
-        settings.append(["0", "1"])
-    return len(crossing["corners"]) * len(list(itertools.product(*settings)))
+    return len(crossing["corners"]) * (1 if bench in NO_FBB else 2)
 
 
 def setting_text(name, value):
@@ -324,12 +248,9 @@ def write_record(sections, misses, corners):
         "|---|---|---|---|---|---|---|",
     ]
     for crossing in CROSSINGS:
-        also = ", ".join(
-            " and ".join(setting_text(name, value) for value in values)
-            for name, values in crossing.get("at", {}).items()
-        )
         for name in crossing["corners"]:
             corner = corners[name]
+            also = ", ".join(setting_text(*item) for item in corner.get("params", {}).items())
             text.append(f"| {crossing['key']}, {crossing['title']} | {name} | {corner['process']} | "
                         f"{corner['temp']} C | {corner['vdd']} V | {corner.get('res', 'nominal')} | {also} |")
 
@@ -339,18 +260,19 @@ def write_record(sections, misses, corners):
         "Crossing 2 keeps each process corner's own temperature and supply. Crossings 1 and 2 run the "
         "committed decks, and the start-up bench with its 10 us ramp runs there as well.",
         "",
-        "The committed decks set VCM to VDD/2, so crossing 3 runs copies that `tools/crossings.py` writes "
-        f"to `{COPIES}` with VCM at VDD/2 + dcm. Each copy prints the VCM node's voltage as `vcm_v`, and "
-        "the script stops unless it lies within 1 mV of VDD/2 + dcm. The bulk bench moves the pair's "
-        "gates by its own `dcm` parameter and runs as committed. Note that the headroom bench already "
-        "solves at VDD/2 + 50 mV at the sign-off corners, so its +50 mV runs repeat the sign-off.",
+        "The decks take VCM as VDD/2 + dcm and the start-up bench takes the length of its supply ramp "
+        "as ramp, with defaults of 0 and 10 us in the decks, except the headroom bench, whose dcm "
+        "defaults to the top of the range (50 mV). Crossings 3 and 4 set them by the params of their "
+        "corners in `sweeps/crossings.toml`. The benches of crossing 3 print the VCM node's voltage as "
+        "`vcm_v`, and the script stops unless it lies within 1 mV of VDD/2 + dcm. Note that the headroom "
+        "bench already solves at VDD/2 + 50 mV at the sign-off corners, so its +50 mV runs repeat the "
+        "sign-off.",
         "",
-        "Crossing 4 runs a copy of the start-up bench whose supply, VCM, input and FBB ramps take the "
-        "given length, with the clocks starting 10.1 us after the ramp and the run ending 290 us after "
-        "it, as in the committed bench. Its largest time step grows with the ramp, from the committed 0.2 us "
-        "to 2 us for the 10 ms ramp. `start_us` is counted from the start of the ramp, as the "
-        "sign-off counts it, and `after_ramp_us` from its end (negative when the reference is up "
-        "before the supply is).",
+        "In crossing 4 the supply, VCM, input and FBB ramps of the start-up bench take the given length, "
+        "with the clocks starting 10.1 us after the ramp and the run ending 290 us after it, as with the "
+        "default ramp. Its largest time step grows with the ramp, from 0.2 us to 2 us for the 10 ms "
+        "ramp. `start_us` is counted from the start of the ramp, as the sign-off counts it, and "
+        "`after_ramp_us` from its end (negative when the reference is up before the supply is).",
         "",
         "The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the same voltage in "
         "the whole amplifier (`amplify.bias_v`, `startup.bias_max_v`). A row that the specification "
@@ -380,8 +302,6 @@ def main():
     config = load_config(CONFIG)
     rows = load_config(SIGNOFF_CONFIG)["spec"]
     corners = {corner["name"]: corner for corner in config["corner"]}
-    if not arguments.from_logs:
-        write_copies()
 
     sections, misses, broken = [], [], []
     for crossing in CROSSINGS:
@@ -391,7 +311,7 @@ def main():
             log = ROOT / LOGS / f"{crossing['key']}_{bench}.log"
             if not arguments.from_logs:
                 run_bench(command, log)
-            runs = parse_runs(bench, log.read_text())
+            runs = parse_runs(bench, log.read_text(), corners)
             for run in runs:
                 check_vcm(run, corners)
             if len(runs) != expected_runs(crossing, bench) or any(run["problem"] for run in runs):
