@@ -156,7 +156,7 @@ alter {current} acmag = 0
 
 
 def ota_deck(env, seed=None, loop=None):
-    # seed draws one of the nominal run's own samples, and a sample run's header carries its mismatch
+    # a seed draws one of the nominal run's own samples, while a sample run's header carries its mismatch
     nominal = seed is None and not mismatched(env)
     loop = nominal if loop is None else loop
     lines = ["CCIA model: OTA in unity feedback, choppers static in either phase", includes(env, seed)]
@@ -448,8 +448,8 @@ def transistors(env):
 
 
 def triangle(time, out, fchop, span):
-    """Mean step of OUT between the ends of consecutive active phases, which leaves out the glitches
-    at the phase changes and a slow drift."""
+    # OUT is read just before each active phase ends, which leaves out the glitches at the phase changes,
+    # and the mean step between neighbours leaves out a slow drift
     half = 1 / (2 * fchop)
     first = math.ceil((span[0] - PHASE_END + LATE) / half)
     last = math.floor((span[1] - PHASE_END + LATE) / half)

@@ -2,8 +2,8 @@ import numpy as np
 
 
 def triangle_wave(pp, stop=1e-3, step=0.1e-6, rising_first=True, glitch=-0.2, drift=1.0):
-    """OUT of a chopped amplifier on the clocks of chopped.inc: a ramp of pp over each active phase,
-    flat in the 200 ns dead times, a 0.1 us glitch after every phase change, and drift in V/s."""
+    # OUT on the clocks of chopped.inc: a ramp of pp over each active phase, flat in the dead times,
+    # a 0.1 us glitch after every phase change, and a drift in V/s
     time = np.arange(0, stop + step / 2, step)
     half = 25e-6
     active = 24.78e-6
@@ -11,7 +11,6 @@ def triangle_wave(pp, stop=1e-3, step=0.1e-6, rising_first=True, glitch=-0.2, dr
     count = np.floor(time / half)
     direction = np.where(np.mod(count, 2) == 0, 1.0, -1.0) * (1 if rising_first else -1)
     ramp = np.minimum(into, active) / active
-    # level at the start of each half period alternates, so the wave is continuous
     start = np.where(direction > 0, -pp / 2, pp / 2)
     out = 0.9 + start + direction * pp * ramp + drift * time
     out[(into >= 0) & (into < 0.1e-6) & (time > 0)] += glitch
