@@ -10,17 +10,22 @@ The sign-off corners move process, supply, temperature and passives together. Th
 | 1, fast and hot at the low supply | ff_hot_1v62 | ff | 85 C | 1.62 V | low |  |
 | 2, passives against the transistors | ss_cold_low_rc | ss | -20 C | 1.62 V | low |  |
 | 2, passives against the transistors | ff_hot_high_rc | ff | 85 C | 1.98 V | high |  |
-| 3, VCM at both ends of its range | ss_cold | ss | -20 C | 1.62 V | high | VCM -50 mV and VCM +50 mV |
-| 3, VCM at both ends of its range | ff_hot | ff | 85 C | 1.98 V | low | VCM -50 mV and VCM +50 mV |
-| 4, supply ramps of 1 us and 10 ms | tt | tt | 27 C | 1.8 V | nominal | ramp 1 us and ramp 10 ms |
-| 4, supply ramps of 1 us and 10 ms | ss_cold | ss | -20 C | 1.62 V | high | ramp 1 us and ramp 10 ms |
-| 4, supply ramps of 1 us and 10 ms | ff_hot | ff | 85 C | 1.98 V | low | ramp 1 us and ramp 10 ms |
+| 3, VCM at both ends of its range | ss_cold_vcm_low | ss | -20 C | 1.62 V | high | VCM -50 mV |
+| 3, VCM at both ends of its range | ss_cold_vcm_high | ss | -20 C | 1.62 V | high | VCM +50 mV |
+| 3, VCM at both ends of its range | ff_hot_vcm_low | ff | 85 C | 1.98 V | low | VCM -50 mV |
+| 3, VCM at both ends of its range | ff_hot_vcm_high | ff | 85 C | 1.98 V | low | VCM +50 mV |
+| 4, supply ramps of 1 us and 10 ms | tt_ramp_1us | tt | 27 C | 1.8 V | nominal | ramp 1 us |
+| 4, supply ramps of 1 us and 10 ms | tt_ramp_10ms | tt | 27 C | 1.8 V | nominal | ramp 10 ms |
+| 4, supply ramps of 1 us and 10 ms | ss_cold_ramp_1us | ss | -20 C | 1.62 V | high | ramp 1 us |
+| 4, supply ramps of 1 us and 10 ms | ss_cold_ramp_10ms | ss | -20 C | 1.62 V | high | ramp 10 ms |
+| 4, supply ramps of 1 us and 10 ms | ff_hot_ramp_1us | ff | 85 C | 1.98 V | low | ramp 1 us |
+| 4, supply ramps of 1 us and 10 ms | ff_hot_ramp_10ms | ff | 85 C | 1.98 V | low | ramp 10 ms |
 
 Crossing 1 keeps the low passives of ff_hot and differs from that corner in its supply alone. Crossing 2 keeps each process corner's own temperature and supply. Crossings 1 and 2 run the committed decks, and the start-up bench with its 10 us ramp runs there as well.
 
-The committed decks set VCM to VDD/2, so crossing 3 runs copies that `tools/crossings.py` writes to `build/crossings/decks` with VCM at VDD/2 + dcm. Each copy prints the VCM node's voltage as `vcm_v`, and the script stops unless it lies within 1 mV of VDD/2 + dcm. The bulk bench moves the pair's gates by its own `dcm` parameter and runs as committed. Note that the headroom bench already solves at VDD/2 + 50 mV at the sign-off corners, so its +50 mV runs repeat the sign-off.
+The decks take VCM as VDD/2 + dcm and the start-up bench takes the length of its supply ramp as ramp, with defaults of 0 and 10 us in the decks, except the headroom bench, whose dcm defaults to the top of the range (50 mV). Crossings 3 and 4 set them by the params of their corners in `sweeps/crossings.toml`. The benches of crossing 3 print the VCM node's voltage as `vcm_v`, and the script stops unless it lies within 1 mV of VDD/2 + dcm. Note that the headroom bench already solves at VDD/2 + 50 mV at the sign-off corners, so its +50 mV runs repeat the sign-off.
 
-Crossing 4 runs a copy of the start-up bench whose supply, VCM, input and FBB ramps take the given length, with the clocks starting 10.1 us after the ramp and the run ending 290 us after it, as in the committed bench. Its largest time step grows with the ramp, from the committed 0.2 us to 2 us for the 10 ms ramp. `start_us` is counted from the start of the ramp, as the sign-off counts it, and `after_ramp_us` from its end (negative when the reference is up before the supply is).
+In crossing 4 the supply, VCM, input and FBB ramps of the start-up bench take the given length, with the clocks starting 10.1 us after the ramp and the run ending 290 us after it, as with the default ramp. Its largest time step grows with the ramp, from 0.2 us to 2 us for the 10 ms ramp. `start_us` is counted from the start of the ramp, as the sign-off counts it, and `after_ramp_us` from its end (negative when the reference is up before the supply is).
 
 The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the same voltage in the whole amplifier (`amplify.bias_v`, `startup.bias_max_v`). A row that the specification gives at the typical corner alone is shown with its limit and marked so. A figure with no row of the specification or of the project is marked `no row`.
 
@@ -32,6 +37,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 | Figure | Limit | ff_hot_1v62, FBB 0 | ff_hot_1v62, FBB 1 | Status |
 |---|---|---|---|---|
+| `vcm_v` | none | 0.86 | 0.86 | no row |
 | `margin_tail_mv` | at least 50 mV | 440.6 | 525.9 | met |
 | `margin_sink_mv` | at least 100 mV | 153.1 | 153.1 | met |
 | `margin_casn_mv` | at least 50 mV | 78.34 | 78.32 | met |
@@ -51,6 +57,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 | Figure | Limit | ff_hot_1v62, FBB 0 | ff_hot_1v62, FBB 1 | Status |
 |---|---|---|---|---|
+| `vcm_v` | none | 0.81 | 0.81 | no row |
 | `fcross` | none | 2.935e+05 | 2.862e+05 | no row |
 | `phcross` | none | -80.33 | -81.52 | no row |
 | `pm_deg` | at least 55 deg | 99.67 | 98.48 | met |
@@ -83,6 +90,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 | Figure | Limit | ff_hot_1v62 | Status |
 |---|---|---|---|
+| `vcm_v` | none | 0.81 | no row |
 | `ron_in_kohm` | none | 0.378 | no row |
 | `ron_in_rail_kohm` | none | 0.3829 | no row |
 | `ron_fb_kohm` | none | 13.1 | no row |
@@ -115,6 +123,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 | `isettled` | none | 3.431e-07 | 3.431e-07 | no row |
 | `tstart` | none | 6.542e-06 | 6.652e-06 | no row |
 | `start_us` | at most 200 us | 6.542 | 6.652 | met |
+| `after_ramp_us` | none | -3.458 | -3.348 | no row |
 
 ### amplify
 
@@ -141,6 +150,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 | Figure | Limit | ss_cold_low_rc, FBB 0 | ss_cold_low_rc, FBB 1 | ff_hot_high_rc, FBB 0 | ff_hot_high_rc, FBB 1 | Status |
 |---|---|---|---|---|---|---|
+| `vcm_v` | none | 0.86 | 0.86 | 1.04 | 1.04 | no row |
 | `margin_tail_mv` | at least 50 mV | 102.4 | 198.1 | 642.5 | 729.8 | met |
 | `margin_sink_mv` | at least 100 mV | 104.1 | 105.4 | 186.2 | 186 | met |
 | `margin_casn_mv` | at least 50 mV | 312.9 | 312 | 55.72 | 55.87 | met |
@@ -160,6 +170,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 | Figure | Limit | ss_cold_low_rc, FBB 0 | ss_cold_low_rc, FBB 1 | ff_hot_high_rc, FBB 0 | ff_hot_high_rc, FBB 1 | Status |
 |---|---|---|---|---|---|---|
+| `vcm_v` | none | 0.81 | 0.81 | 0.99 | 0.99 | no row |
 | `fcross` | none | 2.678e+05 | 2.626e+05 | 1.864e+05 | 1.816e+05 | no row |
 | `phcross` | none | -82.6 | -83.79 | -70.96 | -72.15 | no row |
 | `pm_deg` | at least 55 deg | 97.4 | 96.21 | 109 | 107.8 | met |
@@ -192,6 +203,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 | Figure | Limit | ss_cold_low_rc | ff_hot_high_rc | Status |
 |---|---|---|---|---|
+| `vcm_v` | none | 0.81 | 0.99 | no row |
 | `ron_in_kohm` | none | 15.55 | 0.1084 | no row |
 | `ron_in_rail_kohm` | none | 16.33 | 0.1617 | no row |
 | `ron_fb_kohm` | none | 536.3 | 5.682 | no row |
@@ -224,6 +236,7 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 | `isettled` | none | 2.575e-07 | 2.575e-07 | 2.663e-07 | 2.663e-07 | no row |
 | `tstart` | none | 7.329e-06 | 7.33e-06 | 5.467e-06 | 5.577e-06 | no row |
 | `start_us` | at most 200 us | 7.33 | 7.33 | 5.467 | 5.577 | met |
+| `after_ramp_us` | none | -2.671 | -2.67 | -4.533 | -4.423 | no row |
 
 ### amplify
 
@@ -246,11 +259,11 @@ The bulk bench's S - WELL (`bias_v`, `bias_max_v`) is held to the rows of the sa
 
 ### headroom
 
-`signoff sim sweeps/crossings.toml headroom --corner ss_cold,ff_hot -j 2 --out build/crossings/3/headroom -D decks=build/crossings/decks --at dcm=-0.05,0.05 --at fbb=0,1`
+`signoff sim sweeps/crossings.toml headroom --corner ss_cold_vcm_low,ss_cold_vcm_high,ff_hot_vcm_low,ff_hot_vcm_high -j 2 --out build/crossings/3/headroom --at fbb=0,1`
 
 VCM -50 mV:
 
-| Figure | Limit | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | ss_cold_vcm_low, FBB 0 | ss_cold_vcm_low, FBB 1 | ff_hot_vcm_low, FBB 0 | ff_hot_vcm_low, FBB 1 | Status |
 |---|---|---|---|---|---|---|
 | `vcm_v` | none | 0.76 | 0.76 | 0.94 | 0.94 | no row |
 | `margin_tail_mv` | at least 50 mV | 219.7 | 314.6 | 718.3 | 806.4 | met |
@@ -268,7 +281,7 @@ VCM -50 mV:
 
 VCM +50 mV:
 
-| Figure | Limit | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | ss_cold_vcm_high, FBB 0 | ss_cold_vcm_high, FBB 1 | ff_hot_vcm_high, FBB 0 | ff_hot_vcm_high, FBB 1 | Status |
 |---|---|---|---|---|---|---|
 | `vcm_v` | none | 0.86 | 0.86 | 1.04 | 1.04 | no row |
 | `margin_tail_mv` | at least 50 mV | 121.1 | 216.2 | 619.2 | 707.5 | met |
@@ -286,11 +299,11 @@ VCM +50 mV:
 
 ### loopgain
 
-`signoff sim sweeps/crossings.toml loopgain --corner ss_cold,ff_hot -j 2 --out build/crossings/3/loopgain -D decks=build/crossings/decks --at dcm=-0.05,0.05 --at fbb=0,1`
+`signoff sim sweeps/crossings.toml loopgain --corner ss_cold_vcm_low,ss_cold_vcm_high,ff_hot_vcm_low,ff_hot_vcm_high -j 2 --out build/crossings/3/loopgain --at fbb=0,1`
 
 VCM -50 mV:
 
-| Figure | Limit | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | ss_cold_vcm_low, FBB 0 | ss_cold_vcm_low, FBB 1 | ff_hot_vcm_low, FBB 0 | ff_hot_vcm_low, FBB 1 | Status |
 |---|---|---|---|---|---|---|
 | `vcm_v` | none | 0.76 | 0.76 | 0.94 | 0.94 | no row |
 | `fcross` | none | 1.613e+05 | 1.586e+05 | 3.052e+05 | 2.972e+05 | no row |
@@ -302,7 +315,7 @@ VCM -50 mV:
 
 VCM +50 mV:
 
-| Figure | Limit | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | ss_cold_vcm_high, FBB 0 | ss_cold_vcm_high, FBB 1 | ff_hot_vcm_high, FBB 0 | ff_hot_vcm_high, FBB 1 | Status |
 |---|---|---|---|---|---|---|
 | `vcm_v` | none | 0.86 | 0.86 | 1.04 | 1.04 | no row |
 | `fcross` | none | 1.597e+05 | 1.575e+05 | 3.042e+05 | 2.964e+05 | no row |
@@ -314,11 +327,11 @@ VCM +50 mV:
 
 ### block_bulk
 
-`signoff sim sweeps/crossings.toml block_bulk --corner ss_cold,ff_hot -j 2 --out build/crossings/3/block_bulk -D decks=build/crossings/decks --at dcm=-0.05,0.05 --at fbb=0,1`
+`signoff sim sweeps/crossings.toml block_bulk --corner ss_cold_vcm_low,ss_cold_vcm_high,ff_hot_vcm_low,ff_hot_vcm_high -j 2 --out build/crossings/3/block_bulk --at fbb=0,1`
 
 VCM -50 mV:
 
-| Figure | Limit | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | ss_cold_vcm_low, FBB 0 | ss_cold_vcm_low, FBB 1 | ff_hot_vcm_low, FBB 0 | ff_hot_vcm_low, FBB 1 | Status |
 |---|---|---|---|---|---|---|
 | `bias_v` | -0.01 to 0.01 V at FBB 0; 0.25 to 0.35 V at FBB 1 | 3.198e-08 | 0.3055 | 7.186e-08 | 0.2986 | met |
 | `idd_bulkgen_ua` | none | 0.325 | 0.3227 | 0.5461 | 0.5324 | no row |
@@ -335,7 +348,7 @@ VCM -50 mV:
 
 VCM +50 mV:
 
-| Figure | Limit | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | ss_cold_vcm_high, FBB 0 | ss_cold_vcm_high, FBB 1 | ff_hot_vcm_high, FBB 0 | ff_hot_vcm_high, FBB 1 | Status |
 |---|---|---|---|---|---|---|
 | `bias_v` | -0.01 to 0.01 V at FBB 0; 0.25 to 0.35 V at FBB 1 | 4.915e-08 | 0.3064 | 8.977e-08 | 0.2994 | met |
 | `idd_bulkgen_ua` | none | 0.3273 | 0.3251 | 0.5492 | 0.5355 | no row |
@@ -352,11 +365,11 @@ VCM +50 mV:
 
 ### block_switch
 
-`signoff sim sweeps/crossings.toml block_switch --corner ss_cold,ff_hot -j 2 --out build/crossings/3/block_switch -D decks=build/crossings/decks --at dcm=-0.05,0.05`
+`signoff sim sweeps/crossings.toml block_switch --corner ss_cold_vcm_low,ss_cold_vcm_high,ff_hot_vcm_low,ff_hot_vcm_high -j 2 --out build/crossings/3/block_switch`
 
 VCM -50 mV:
 
-| Figure | Limit | ss_cold | ff_hot | Status |
+| Figure | Limit | ss_cold_vcm_low | ff_hot_vcm_low | Status |
 |---|---|---|---|---|
 | `vcm_v` | none | 0.76 | 0.94 | no row |
 | `ron_in_kohm` | none | 15.55 | 0.1084 | no row |
@@ -383,7 +396,7 @@ VCM -50 mV:
 
 VCM +50 mV:
 
-| Figure | Limit | ss_cold | ff_hot | Status |
+| Figure | Limit | ss_cold_vcm_high | ff_hot_vcm_high | Status |
 |---|---|---|---|---|
 | `vcm_v` | none | 0.86 | 1.04 | no row |
 | `ron_in_kohm` | none | 15.55 | 0.1084 | no row |
@@ -412,11 +425,11 @@ VCM +50 mV:
 
 ### startup
 
-`signoff sim sweeps/crossings.toml startup --corner tt,ss_cold,ff_hot -j 2 --out build/crossings/4/startup -D decks=build/crossings/decks --at ramp=1e-6,1e-2 --at fbb=0,1`
+`signoff sim sweeps/crossings.toml startup --corner tt_ramp_1us,tt_ramp_10ms,ss_cold_ramp_1us,ss_cold_ramp_10ms,ff_hot_ramp_1us,ff_hot_ramp_10ms -j 2 --out build/crossings/4/startup --at fbb=0,1`
 
 ramp 1 us:
 
-| Figure | Limit | tt, FBB 0 | tt, FBB 1 | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | tt_ramp_1us, FBB 0 | tt_ramp_1us, FBB 1 | ss_cold_ramp_1us, FBB 0 | ss_cold_ramp_1us, FBB 1 | ff_hot_ramp_1us, FBB 0 | ff_hot_ramp_1us, FBB 1 | Status |
 |---|---|---|---|---|---|---|---|---|
 | `bias_max_v` | at most 0.4 V | 0.04513 | 0.2988 | 0.03909 | 0.3305 | 0.07141 | 0.2923 | met |
 | `isettled` | none | 2.577e-07 | 2.577e-07 | 1.912e-07 | 1.912e-07 | 3.565e-07 | 3.565e-07 | no row |
@@ -426,7 +439,7 @@ ramp 1 us:
 
 ramp 10 ms:
 
-| Figure | Limit | tt, FBB 0 | tt, FBB 1 | ss_cold, FBB 0 | ss_cold, FBB 1 | ff_hot, FBB 0 | ff_hot, FBB 1 | Status |
+| Figure | Limit | tt_ramp_10ms, FBB 0 | tt_ramp_10ms, FBB 1 | ss_cold_ramp_10ms, FBB 0 | ss_cold_ramp_10ms, FBB 1 | ff_hot_ramp_10ms, FBB 0 | ff_hot_ramp_10ms, FBB 1 | Status |
 |---|---|---|---|---|---|---|---|---|
 | `bias_max_v` | at most 0.4 V | 0.01328 | 0.4585 (missed) | 0.03074 | 0.447 (missed) | 0.001687 | 0.313 | missed in 2 of 6 |
 | `isettled` | none | 2.577e-07 | 2.577e-07 | 1.912e-07 | 1.912e-07 | 3.576e-07 | 3.576e-07 | no row |
@@ -439,11 +452,11 @@ ramp 10 ms:
 | Crossing | Bench | Run | Figure | Value | Limit |
 |---|---|---|---|---|---|
 | 2 | block_bulk | ff_hot_high_rc, FBB 1 | `bias_v` | 0.3584 | 0.25 to 0.35 V at FBB 1 |
-| 4 | startup | tt, FBB 1, ramp 10 ms | `bias_max_v` | 0.4585 | at most 0.4 V |
-| 4 | startup | ss_cold, FBB 1, ramp 10 ms | `bias_max_v` | 0.447 | at most 0.4 V |
-| 4 | startup | tt, FBB 0, ramp 10 ms | `start_us` | 6284 | at most 200 us |
-| 4 | startup | tt, FBB 1, ramp 10 ms | `start_us` | 6284 | at most 200 us |
-| 4 | startup | ss_cold, FBB 0, ramp 10 ms | `start_us` | 7268 | at most 200 us |
-| 4 | startup | ss_cold, FBB 1, ramp 10 ms | `start_us` | 7268 | at most 200 us |
-| 4 | startup | ff_hot, FBB 0, ramp 10 ms | `start_us` | 5666 | at most 200 us |
-| 4 | startup | ff_hot, FBB 1, ramp 10 ms | `start_us` | 5666 | at most 200 us |
+| 4 | startup | tt_ramp_10ms, ramp 10 ms, FBB 1 | `bias_max_v` | 0.4585 | at most 0.4 V |
+| 4 | startup | ss_cold_ramp_10ms, ramp 10 ms, FBB 1 | `bias_max_v` | 0.447 | at most 0.4 V |
+| 4 | startup | tt_ramp_10ms, ramp 10 ms, FBB 0 | `start_us` | 6284 | at most 200 us |
+| 4 | startup | tt_ramp_10ms, ramp 10 ms, FBB 1 | `start_us` | 6284 | at most 200 us |
+| 4 | startup | ss_cold_ramp_10ms, ramp 10 ms, FBB 0 | `start_us` | 7268 | at most 200 us |
+| 4 | startup | ss_cold_ramp_10ms, ramp 10 ms, FBB 1 | `start_us` | 7268 | at most 200 us |
+| 4 | startup | ff_hot_ramp_10ms, ramp 10 ms, FBB 0 | `start_us` | 5666 | at most 200 us |
+| 4 | startup | ff_hot_ramp_10ms, ramp 10 ms, FBB 1 | `start_us` | 5666 | at most 200 us |
