@@ -45,7 +45,7 @@ vphi1 phi1s 0 pulse({vdd} 0 24.9u 10n 10n 25.19u 50u)
 vphi2 phi2s 0 pulse(0 {vdd} 25.1u 10n 10n 24.79u 50u)
 rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
-xclk vddclk 0 phi1 phi2 0 p1 p1b p2 p2b clkbuf
+xclk vddclk 0 phi1 phi2 p1 p1b p2 p2b clkbuf
 
 * input and feedback path as in the amplifier
 vinp inps 0 {vdd/2+0.5m}

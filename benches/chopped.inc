@@ -18,3 +18,6 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 
 * balanced start: OUT and O1 are held only while the operating point is solved
 .ic v(out)={vdd/2} v(xdut.o1)=0.55
+
+* settle idle: its detector and timer latch, and a failed operating point would leave them anywhere
+.ic v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0

@@ -34,12 +34,12 @@ radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .include ../spice/ccia.spice
 
-* a running part before the dip: OUT held near its value only while the operating point is solved
-.ic v(out)={vdd/2 + dip*0.2} v(xdut.o1)=0.55
+* a running part before the dip: OUT held near its value and settle idle only while the operating point is solved
+.ic v(out)={dip*(vdd/2 + 0.2)} v(xdut.o1)={dip*0.55} v(xdut.xsettle.t)={dip*vdd} v(xdut.xsettle.y)=0
 
 .control
 set num_threads=1
-save i(vramp) v(vdd) v(xdut.xsettle.load) v(out) v(vcm) v(xdut.s) v(xdut.well) v(xdut.xsettle.tie) v(xdut.hold)
+save i(vramp) v(vdd) v(xdut.xsettle.load) v(out) v(vcm) v(xdut.s) v(xdut.well) v(xdut.xsettle.tie) v(xdut.xsettle.hold)
 tran 0.2u $&stop 0 0.5u
 
 * ten whole chopping periods at the end
@@ -50,7 +50,7 @@ meas tran outpp pp v(out) from=$&from to=$&stop
 let bias = v(xdut.s) - v(xdut.well)
 meas tran bias_max_v max bias
 let tie = v(xdut.xsettle.tie) - 0.5*v(vdd)
-let restart = v(xdut.hold) - 0.5*v(vdd)
+let restart = v(xdut.xsettle.hold) - 0.5*v(vdd)
 meas tran tie_off when tie=0 fall=last
 meas tran join_off when restart=0 fall=last
 let loadgate = v(xdut.xsettle.load) - 0.5*v(vdd)

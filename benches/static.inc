@@ -14,3 +14,6 @@ vphi2 phi2 0 0
 xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* settle idle: its detector and timer latch
+.nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0

@@ -1,6 +1,6 @@
 .subckt ccia VDD VSS INP INN VCM OUT PHI1 PHI2 FBB
 * clocks
-xclk VDD VSS PHI1 PHI2 HOLD P1 P1B P2 P2B clkbuf
+xclk VDD VSS PHI1 PHI2 P1 P1B P2 P2B clkbuf
 
 * input and feedback paths
 xchopin VDD VSS INP INN CP CN P1 P1B P2 P2B chop_in
@@ -15,7 +15,7 @@ xfold VDD VSS S XP XN AP AN YP YN ZP ZN O1 VBP VBN VBNC VBPC fold
 xstage2 VDD VSS O1 OUT VBP PG stage2
 
 * power-on settling
-xsettle VDD VSS VBP VCM VGP VGN PG OUT OF HOLD settle
+xsettle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN settle
 
 * bias and forward body bias
 xbetaref VDD VSS VBP VBN VBNC VBPC VFOLD IB betaref

@@ -1,15 +1,12 @@
-.subckt clkbuf VDD VSS PHI1 PHI2 HOLD P1 P1B P2 P2B
+.subckt clkbuf VDD VSS PHI1 PHI2 P1 P1B P2 P2B
 * pfets are 0.25 um long because at 0.15 um they leak about 50 nA/um at ff, 85 C
-* HOLD from settle forces both phases high, every switch of chop_in and chop_fb on
 * P1 and P1B each see one stage after the sharpened edge S1, an inverter on the
 * true side and an always-on transmission gate (0.42/0.25, its delay matched) on the complement side
 * driver pfets 3.25/0.25 against nfets 1/0.15 give equal rise and fall into about 150 fF
 
 * phase 1
 xn_in1 A1 PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn_hold1 A1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp_hold1 H1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xp_in1 A1 PHI1 H1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xp_in1 A1 PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_sharp1 S1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xp_sharp1 S1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_mid1 B1 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -23,9 +20,7 @@ xp_p1b P1B C1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.25 l=0.25 as=0.9425 ad=0.9425 
 
 * phase 2
 xn_in2 A2 PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn_hold2 A2 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp_hold2 H2 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xp_in2 A2 PHI2 H2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xp_in2 A2 PHI2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_sharp2 S2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xp_sharp2 S2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_mid2 B2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

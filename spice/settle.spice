@@ -1,4 +1,4 @@
-.subckt settle VDD VSS VBP VCM VGP VGN PG OUT OF HOLD
+.subckt settle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN
 
 * supply detector
 * The trip is two low-threshold Vgs plus I*R at the reference's PTAT current, so the
@@ -41,7 +41,7 @@ xreset T GOODB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4
 xtimer T VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xlatch T LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ takes T to VDD after the last release, so no skewed inverter idles half on; xreset overrides it
 
-* releases at three thresholds of T: the gate ties, then the clocks and OUT, then the load gate
+* releases at three thresholds of T: the gate ties, then the input and feedback joins, then the load gate
 xtiep TA T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ skewed low
 xtien TA T VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtiebp TIEB TA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -72,9 +72,21 @@ xgnp VGN TIEB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 xpgn PG LOAD VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpgp PG LOADB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* feedback opened from OUT
-* While HOLD is high every chopper switch of chop_in and chop_fb conducts, so CP and CN sit at the
-* inputs' mean and FP, FN and OF at VCM, and none of them stores a differential.
+* input join: the other two paths of chop_in, so that all four conduct in either phase
+* The bridge of four equal switches holds CP and CN at the inputs' mean whatever the sources,
+* where a short from CP to CN alone would leave them split by the 1 kohm source resistors.
+xinpcpn INP HOLD CP VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ chop_in's switch size
+xinpcpp INP HOLDB CP VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xinncnn INN HOLD CN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xinncnp INN HOLDB CN VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xinncpn INN HOLD CP VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xinncpp INN HOLDB CP VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xinpcnn INP HOLD CN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xinpcnp INP HOLDB CN VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+
+* feedback opened from OUT, its plates joined, so both sit at VCM through chop_fb
 xofn OUT HOLDB OF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xofp OUT HOLD OF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfpfnn FP HOLD FN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfpfnp FP HOLDB FN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends settle
