@@ -1,0 +1,67 @@
+power-on settling alone: detector trips, release order and times, idle current
+vdd vdd 0 pwl(0 0 2m 2.0 4m 0 4.01m 0 4.02m {vdd} 12m {vdd} 12.01m 1.3 12.11m 1.3 12.12m {vdd})
+vsettle vdds vdd 0
+xbias vdd 0 vbp vbn vbnc vbpc vfold ib betaref
+xdut vdds 0 vbp vcm vgp vgn pg out of fp fn inp inn cp cn settle
+
+* neighbours: the system's VCM divider, the sensor, and the capacitors on each node
+rvcmtop vdd vcm 20k
+rvcmbottom vcm 0 20k
+rinp vcm inp 1k
+rinn vcm inn 1k
+xcgp vgp 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcgn vgn 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcpg pg 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xccp cp 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xccn cn 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcfp fp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcfn fn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+rout out vcm 100k
+
+* chop_in and chop_fb, one phase
+rcp inp cp 5k
+rcn inn cn 5k
+rfp vcm fp 5k
+rfn of fn 5k
+
+.control
+set num_threads=1
+save v(vdd) i(vsettle) v(xdut.good) v(xdut.tie) v(xdut.hold) v(xdut.load)
+tran 0.2u 18m 0 2u uic
+
+* trips on the slow triangle, 1 V/ms
+let good = v(xdut.good) - 0.5*v(vdd)
+meas tran up when good=0 rise=1 from=1.05m to=2m
+meas tran down when good=0 fall=1 from=2m to=3.9m
+let trip_up_v = 1e3*up
+let trip_down_v = 2.0 - 1e3*(down - 2m)
+echo "trip_up_v = $&trip_up_v"
+echo "trip_down_v = $&trip_down_v"
+
+* release after the 10 us ramp at 4.01 ms
+let tie = v(xdut.tie) - 0.5*v(vdd)
+let held = v(xdut.hold) - 0.5*v(vdd)
+let loaded = v(xdut.load) - 0.5*v(vdd)
+meas tran tie_off when tie=0 fall=1 from=4.1m to=12m
+meas tran hold_off when held=0 fall=1 from=4.1m to=12m
+meas tran load_off when loaded=0 fall=1 from=4.1m to=12m
+let settle_ms = 1e3*(tie_off - 4.02m)
+let order_us = 1e6*(hold_off - tie_off)
+let load_us = 1e6*(load_off - hold_off)
+echo "settle_ms = $&settle_ms"
+echo "order_us = $&order_us"
+echo "load_us = $&load_us"
+
+* the dip to 1.3 V at 12 ms fires it again
+meas tran dip_on when tie=0 rise=1 from=12m to=12.2m
+meas tran dip_off when tie=0 fall=1 from=12.2m to=18m
+let dip_settle_ms = 1e3*(dip_off - 12.12m)
+echo "dip_settle_ms = $&dip_settle_ms"
+
+* idle, settle's own supply, once the timer has latched and before the dip
+* While T crosses the inverters' thresholds they draw up to about 5 uA at ff_hot, for a few ms after each start.
+meas tran idle avg i(vsettle) from=11.5m to=12m
+let idle_na = -1e9*idle
+echo "idle_na = $&idle_na"
+.endc
+.end
