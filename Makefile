@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AMPLIFY_RUN := build/signoff/ccia.sim.amplify/spec/amplify/tt_fbb_1
 
-.PHONY: check test signoff amplify plots crossings deps clean
+.PHONY: check test signoff amplify plots crossings powerup-long recovery deps clean
 
 check: test signoff
 
@@ -36,6 +36,19 @@ plots: amplify
 # each block's shortest bench at the crossings, outside CI; the record is doc/crossings.md
 crossings:
 	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
+
+# the power-up on a 10 ms supply ramp at every corner, outside CI; the record is doc/powerup-long.md
+LONG_RUN := build/powerup_long
+powerup-long: deps
+	mkdir -p build
+	$(SIGNOFF) sim signoff/ccia.toml powerup --corner tt,ss_cold,ff_hot --at ramp=10m --at dip=0 --at fbb=0,1 -j 2 --out $(LONG_RUN) > $(LONG_RUN).log 2>&1 || true
+	{ echo "# Power-up on a 10 ms supply ramp"; echo; \
+	  echo "Written by \`make powerup-long\` from the powerup bench on the schematic (\`signoff sim signoff/ccia.toml powerup --at ramp=10m --at dip=0\`), every line as the run printed it. A run that printed no figures is a failure of this record."; echo; \
+	  grep -E '^powerup ' $(LONG_RUN).log | sed 's/^/    /'; } > doc/powerup-long.md
+
+# recovery from a railed start and after common-mode steps, and the datasheet's two curves, outside CI
+recovery: deps
+	$(PYTHON) tools/recovery.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

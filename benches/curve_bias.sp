@@ -1,4 +1,5 @@
 CCIA curve_bias: S - WELL at the operating point, choppers static and OUT at VCM
+.param dcm = 0
 .include static.inc
 .include ../spice/ccia.spice
 

@@ -1,5 +1,6 @@
 CCIA recovery_cm: gates' common mode moved by an input common-mode step, margins and gain with the choppers static
 .param step = 0
+.param dcm = 0
 .include static.inc
 .include ../spice/ccia.spice
 

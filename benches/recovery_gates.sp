@@ -4,6 +4,7 @@ CCIA recovery_gates: gate error after a railed start, choppers static and OUT he
 * Gear integration, since trapezoidal rings by a few uV on the gates over steps of a tenth of
 * their time constant.
 .option abstol=1e-16 gmin=1e-18 method=gear
+.param dcm = 0
 .include static.inc
 .include ../spice/ccia.spice
 
