@@ -26,7 +26,7 @@ rfbb FBBSOURCE FBB 1k
 xpair VG VG S DRAIN DRAIN WELLPAIR DRAIN 0 inpair
 vwellpair WELL WELLPAIR 0
 vsgen S SGEN 0
-xgen VDDGEN 0 SGEN IB GEN bulkgen
+xgen VDDGEN 0 SGEN IB GEN GEN bulkgen
 xmux VDD 0 FBB S GEN WELL bulkmux
 cwell WELL 0 2p
 

@@ -16,7 +16,7 @@ xstage2 VDD VSS O1 OUT VBP PG stage2
 
 * bias and forward body bias
 xbetaref VDD VSS VBP VBN VBNC VBPC VFOLD IB betaref
-xbulkgen VDD VSS S IB GEN bulkgen
+xbulkgen VDD VSS S IB GEN GEN bulkgen
 xbulkmux VDD VSS FBB S GEN WELL bulkmux
 
 * estimated wire loads
