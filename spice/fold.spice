@@ -1,6 +1,6 @@
 .subckt fold VDD VSS S XP XN AP AN YP YN ZP ZN O1 VBP VBN VBNC VBPC
-* tail, 8 units of the reference's 0.25 uA pfet
-* 48/1.5 in all, for a saturation voltage under 0.10 V at the slow cold corner
+* tail, 9 units of the reference's 0.25 uA pfet: 2 uA for the pair and one unit for bulkgen's pull-up,
+* which takes about 0.19 uA from S
 xtail1 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xtail2 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xtail3 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -9,6 +9,7 @@ xtail5 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 
 xtail6 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xtail7 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xtail8 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xtail9 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * sinks, 5 units (1.25 uA): pair current plus the 0.25 uA folded branch
 * unit fingers, since a wider finger has a lower threshold than the unit
