@@ -44,7 +44,7 @@ xdriver1 pullgate drive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2
 xdriver2 pullgate drive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xgatesink1 pullgate bottom VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units against the copy of xfeedback, which fixes xfeedback at 40 nA in balance
 xgatesink2 pullgate bottom VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrelease VSS bottom pullgate pullgate sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ with IB off bottom falls to VSS and this pulls pullgate down, so xpullup holds GEN at S; long, because at ff_hot with the inputs high it sees 0.8 V and must then stay near 1 nA
+xrelease VSS bottom pullgate pullgate sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ with IB off bottom falls to VSS and this pulls pullgate down, so xpullup holds GEN at S; narrow, because at ff_hot with the inputs high it sees 0.8 V in operation
 
 * output
 xpullup GEN pullgate S S sky130_fd_pr__pfet_01v8_lvt w=14 l=4 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ sourced from S in a well of its own, so its current follows S and not VDD
