@@ -12,7 +12,7 @@ The pull-up (xpullup) is now sourced from S, in a well of its own, so its curren
 
 With IB off, the sinks and the driver carry no current, and a long PMOS (xrelease, gate on the mirror's bottom node) pulls pullgate down. The pull-up then holds GEN at S.
 
-The error amplifier's tail has four PTAT units instead of two, and the drop resistor is 2.5 mm. The steady bias is nearly flat over temperature (0.29 V to 0.31 V) instead of PTAT.
+The error amplifier's tail has four PTAT units instead of two, and the drop resistor is 2.5 mm. The steady bias is nearly flat over temperature instead of PTAT.
 
 The pull-up takes about 0.19 uA from S, so the folded stage's tail has a ninth unit (0.25 uA). Supply current at tt rises from 5.67 uA to 5.75 uA.
 
@@ -23,10 +23,10 @@ Schematic, FBB = 1. The largest S - WELL is taken over the whole run.
 | Run | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | steps bench, before | 0.473 V | 0.483 V | 0.420 V |
-| steps bench, after | STEPS_TT | STEPS_SS | STEPS_FF |
+| steps bench, after | 0.312 V | 0.376 V | 0.298 V |
 | startup bench, before | 0.299 V | 0.322 V | 0.292 V |
-| startup bench, after | START_TT | START_SS | START_FF |
-| amplify bench, steady bias after | BIAS_TT | BIAS_SS | BIAS_FF |
-| bulkloop bench, phase margin after | PM_TT | PM_SS | PM_FF |
+| startup bench, after | 0.346 V | 0.337 V | 0.309 V |
+| amplify bench, steady bias after | 0.302 V | 0.315 V | 0.291 V |
+| bulkloop bench, phase margin after | 74.4 deg | 74.3 deg | 80.0 deg |
 
 The steps bench holds 2 mV across the inputs and moves both inputs by +0.3 V and then -0.3 V with 10 us edges. With FBB = 0, S - WELL stays below 2 mV in the same runs.
