@@ -19,7 +19,7 @@ xsettle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN settle
 
 * bias and forward body bias
 xbetaref VDD VSS VBP VBN VBNC VBPC VFOLD IB betaref
-xbulkgen VDD VSS S IB GEN bulkgen
+xbulkgen VDD VSS S IB GEN GEN bulkgen
 xbulkmux VDD VSS FBB S GEN WELL bulkmux
 
 * estimated wire loads
