@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, and the review of the revision that followed added DR12 to DR16. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,83 @@ The plan was reviewed against the specification before design work began, and a 
      - medium
      - The second stage's load has a quasi-floating gate coupled to O1, so it sources the kick's charge at once. The datasheet gives 100 us as the acquisition time.
      - acquire bench, a kit sampling gate against an identical amplifier with its gate closed throughout, and row ``acquire_error`` (within 10 uV at the input after 100 us).
+   * - DR12
+     - Gate ties released after the input join store the input again: a 5 mV input released in phase 1 leaves 4.8 mV on the gates.
+     - high
+     - ``settle`` releases the gate ties first, at the low threshold of its timer, while chop_in's four paths still all conduct and FP still equals FN. The joins open 250 us to 1.3 ms later, at a middle threshold.
+     - rows ``settle_order`` (block_settle) and ``powerup_ripple``, and the planted fault with the first inverters of the ties and of HOLD exchanged, which releases the gates last and reads 212 mV of ripple at tt.
+   * - DR13
+     - Cfb keeps OUT's open-loop value when the gates are tied with the loop open.
+     - high
+     - While ``settle`` holds, a series switch opens OUT from chop_fb and FP is joined to FN, so both plates sit at VCM through chop_fb and never at OUT.
+     - rows ``powerup_ripple`` and ``dip_ripple`` at every corner and setting.
+   * - DR14
+     - A timer from the reference's start ends before a slow supply ramp does, and a dip to 1.3 V never stops the reference.
+     - high
+     - A supply detector with hysteresis resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.535 V to 1.580 V rising and 1.360 V to 1.415 V falling over the three corners (block_settle). The timer releases the gates 2.3 ms to 3.3 ms after the rising trip, after the rest of a 10 ms ramp at every corner.
+     - rows ``settle_trip_up``, ``settle_trip_down``, ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``).
+   * - DR15
+     - A pull-up of ``bulkgen`` sourced from S cannot be driven by the error amplifier and robs the tail.
+     - high
+     - The pull-up is a low-threshold pfet sourced from S in a well of its own, so its current follows S, and its gate is driven by a pfet copy of the error amplifier's feedback branch against two reference sink units, which swings to either rail. The Miller capacitor sits across the pull-up alone, with 0.6 pF from S to its gate, so a lift of GEN turns the pull-up further on. A narrow pfet on the reference's bottom node pulls the gate down without reference current, which keeps GEN at S (block_bulk, ``bias_off_v`` within 36 uV). The pull-up's 0.19 uA from S is returned by a ninth tail finger.
+     - steps bench (+0.3 V and -0.3 V common-mode steps, 10 us edges): S - WELL peaks at 0.312 V, 0.376 V and 0.298 V at tt, ss_cold and ff_hot against 0.473 V, 0.483 V and 0.420 V before, row ``bias_steps``; bulkloop bench, 74 to 80 degrees, row ``bulk_margin``.
+   * - DR16
+     - ``inpair`` had no VSS port for the substrate ring, so LVS pin matching would fail and the well-tap fault had no net to strap to.
+     - medium
+     - ``inpair`` and its instance have a VSS port, the ring's net in the drawn cell.
+     - pending: LVS of the drawn ``inpair`` (``signoff/pending``, ``core``).
+   * - R3
+     - A 10 us power-up from 0 V left the second stage's load gate 0.12 V below VBP, so the supply current was 14.1 uA at tt for about 0.3 s (powerup bench on the first cut).
+     - high
+     - ``settle`` ties PG to VBP until the closed loop has put O1 back at its operating point, the last of its three releases.
+     - row ``powerup_supply``: 6.12 uA at tt after settling, and ``dip_supply``.
+   * - R4
+     - A differential input present at power-up leaves a differential charge on VGP and VGN that acts as an OTA offset, a triangle of up to 142 mV peak to peak at OUT.
+     - high
+     - ``settle`` ties both gates to VCM while chop_in's four paths hold CP and CN at the inputs' mean, and releases in the order of DR12.
+     - rows ``powerup_ripple`` and ``dip_ripple`` (at most 20 mV with 2 mV of input, every corner).
+   * - R5
+     - A 0.3 V common-mode step or the first clock edge after a slow ramp took S - WELL to 0.42 V to 0.48 V, because the boot capacitor's lift of GEN turned bulkgen's pull-up off.
+     - high
+     - See DR15.
+     - rows ``bias_steps``, ``bias_startup``, ``powerup_bias`` and ``dip_bias``.
+   * - R6
+     - The stability of bulkgen's loop, closed through bulkmux and the pair's well, was not shown.
+     - medium
+     - bulkloop bench by double injection at GEN, with the choppers static.
+     - row ``bulk_margin`` (at least 55 degrees with FBB = 1, every corner).
+   * - R7
+     - acquire and bandwidth applied their inputs from t = 0 while OUT was held at VCM, so the gates stored 4.75 mV and 3.8 mV.
+     - medium
+     - Both benches hold the inputs at the common mode while the operating point is solved and step at 20 us. The note on the ADC kick now describes OUT after a balanced start.
+     - rows ``acquire_error`` and ``bandwidth``.
+   * - R8
+     - The bandwidth bench judged one point at 1 kHz.
+     - low
+     - It also prints the -3 dB frequency of a one-pole fit through the 1 kHz point (``f3db_hz``).
+     - bandwidth bench, figure only.
+   * - R9
+     - The model's source loading had no physical basis, and the model was compared with the transistors only on gain, which is nearly the capacitor count.
+     - medium
+     - The loading term is gone. The model bench predicts each mismatch sample's chopper ripple from that sample's OTA and compares it with a chopped run of the same sample.
+     - row ``model_ripple`` (ratio 0.8 to 1.2, ten samples at tt).
+   * - R10
+     - The README's ripple figure held only without mismatch.
+     - medium
+     - The offset bench prints each sample's ripple. The datasheet gives the spread and how a SAR ADC must sample.
+     - offset bench (``ripple_mv``), recorded at ss_cold and ff_hot in ``sweeps/datasheet.toml``.
+   * - R11
+     - An input common mode from 0 V to VDD and an output range of 0.2 V to VDD - 0.2 V were claimed without a run.
+     - medium
+     - Recorded runs of the steady input common mode at five values from 0 V to VDD, and of OUT at 0.2 V and VDD - 0.2 V at ss_cold.
+     - ``input_cm`` and ``swing`` in ``sweeps/datasheet.toml``.
+   * - R12
+     - PSRR and CMRR were not published.
+     - low
+     - Chopped runs with a sine on the supply and a common-mode sine on both inputs at 100 Hz and 1 kHz. The datasheet calls the PSRR at 1 kHz weak.
+     - ``rejection`` in ``sweeps/datasheet.toml``.
+   * - R13
+     - A slip with CH4's phases swapped was not planted.
+     - low
+     - Planted. CH4 and CH2 are both make-before-break, and the mirror's mismatch is chopped whichever phase CH4 takes, so the offset row stays met (-29.3 uV to +0.6 uV at tt against -34.5 uV to +2.8 uV without the slip). The slip is harmless and no row can catch it.
+     - fault ``ch4_phases_swapped``, listed as a miss in ``signoff/pending``.
