@@ -1,5 +1,5 @@
 power-on settling alone: detector trips, release order and times, idle current
-vdd vdd 0 pwl(0 0 2m 2.0 4m 0 4.01m 0 4.02m {vdd} 12m {vdd} 12.01m 1.3 12.11m 1.3 12.12m {vdd})
+vdd vdd 0 pwl(0 0 2m 2.0 4m 0 4.01m 0 4.02m {vdd} 14m {vdd} 14.01m 1.3 14.11m 1.3 14.12m {vdd})
 vsettle vdds vdd 0
 xbias vdd 0 vbp vbn vbnc vbpc vfold ib betaref
 xdut vdds 0 vbp vcm vgp vgn pg out of fp fn inp inn cp cn settle
@@ -27,7 +27,7 @@ rfn of fn 5k
 .control
 set num_threads=1
 save v(vdd) i(vsettle) v(xdut.good) v(xdut.tie) v(xdut.hold) v(xdut.load)
-tran 0.2u 18m 0 2u uic
+tran 0.2u 20m 0 2u uic
 
 * trips on the slow triangle, 1 V/ms
 let good = v(xdut.good) - 0.5*v(vdd)
@@ -42,9 +42,9 @@ echo "trip_down_v = $&trip_down_v"
 let tie = v(xdut.tie) - 0.5*v(vdd)
 let held = v(xdut.hold) - 0.5*v(vdd)
 let loaded = v(xdut.load) - 0.5*v(vdd)
-meas tran tie_off when tie=0 fall=1 from=4.1m to=12m
-meas tran hold_off when held=0 fall=1 from=4.1m to=12m
-meas tran load_off when loaded=0 fall=1 from=4.1m to=12m
+meas tran tie_off when tie=0 fall=1 from=4.1m to=14m
+meas tran hold_off when held=0 fall=1 from=4.1m to=14m
+meas tran load_off when loaded=0 fall=1 from=4.1m to=14m
 let settle_ms = 1e3*(tie_off - 4.02m)
 let order_us = 1e6*(hold_off - tie_off)
 let load_us = 1e6*(load_off - hold_off)
@@ -52,15 +52,15 @@ echo "settle_ms = $&settle_ms"
 echo "order_us = $&order_us"
 echo "load_us = $&load_us"
 
-* the dip to 1.3 V at 12 ms fires it again
-meas tran dip_on when tie=0 rise=1 from=12m to=12.2m
-meas tran dip_off when tie=0 fall=1 from=12.2m to=18m
-let dip_settle_ms = 1e3*(dip_off - 12.12m)
+* the dip to 1.3 V at 14 ms fires it again
+meas tran dip_on when tie=0 rise=1 from=14m to=14.2m
+meas tran dip_off when tie=0 fall=1 from=14.2m to=20m
+let dip_settle_ms = 1e3*(dip_off - 14.12m)
 echo "dip_settle_ms = $&dip_settle_ms"
 
 * idle, settle's own supply, once the timer has latched and before the dip
 * While T crosses the inverters' thresholds they draw up to about 5 uA at ff_hot, for a few ms after each start.
-meas tran idle avg i(vsettle) from=11.5m to=12m
+meas tran idle avg i(vsettle) from=13.5m to=14m
 let idle_na = -1e9*idle
 echo "idle_na = $&idle_na"
 .endc

@@ -2,15 +2,15 @@
 
 * supply detector
 * The trip is two low-threshold Vgs plus I*R at the reference's PTAT current, so the
-* diodes' fall with temperature and the drop's rise cancel: about 1.5 V rising and
-* 1.4 V falling at every corner, where two bare Vgs would spread by 0.3 V.
+* diodes' fall with temperature and the drop's rise cancel: about 1.4 V at every corner,
+* where two bare Vgs would spread by 0.3 V.
+* No switched hysteresis: with it ngspice found no operating point of the amplifier at ss_cold.
+* A supply that dwells at the trip only restarts the timer, so settle holds until it has left.
 xsource X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half a reference unit, 0.12 uA at 27 C
 xdrop1 X D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, 0.44 V at 27 C
 xdrop2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=950
 xdrop3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=950
-xdrop4 D3 H VSS sky130_fd_pr__res_high_po w=0.35 l=950
-xhysteresis H A VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ shorted once the supply is good, for about 0.1 V of hysteresis
-xbypass H GOODB A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdrop4 D3 A VSS sky130_fd_pr__res_high_po w=0.35 l=950
 xdiode1 A A B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xdiode2 B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
@@ -38,7 +38,7 @@ xcharge10 C10 VBP C9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=
 xcharge11 C11 VBP C10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcharge12 T VBP C11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xreset T GOODB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long, so its leakage at 85 C stays well under the charge current
-xtimer T VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xtimer T VSS sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF, so the gates are released after the rest of a 10 ms ramp from the trip
 xlatch T LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ takes T to VDD after the last release, so no skewed inverter idles half on; xreset overrides it
 
 * releases at three thresholds of T: the gate ties, then the input and feedback joins, then the load gate
