@@ -122,6 +122,10 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* settle idle, as in static.inc
+.nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
+rfixtimer xdut.xsettle.t vdd 1meg
+
 * unity loops with double injection: phase 1 closes on VGN, phase 2 on VGP
 * the open loop is 1e30 ohm, since 1e15 against the 30 Gohm pseudo-resistor still closes
 * a positive loop of gain 60 at the bottom of the sweep

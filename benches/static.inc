@@ -15,5 +15,7 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* settle idle: its detector and timer latch
+* settle idle: its timer node carries nanoamperes, so the operating point search is given a
+* fixture that holds it at VDD and carries no current once it is there
 .nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
+rfixtimer xdut.xsettle.t vdd 1meg

@@ -90,8 +90,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - DR14
      - A timer from the reference's start ends before a slow supply ramp does, and a dip to 1.3 V never stops the reference.
      - high
-     - A supply detector with hysteresis resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.535 V to 1.580 V rising and 1.360 V to 1.415 V falling over the three corners (block_settle). The timer releases the gates 2.3 ms to 3.3 ms after the rising trip, after the rest of a 10 ms ramp at every corner.
-     - rows ``settle_trip_up``, ``settle_trip_down``, ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``).
+     - A supply detector resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.40 V to 1.48 V on a rising and 1.35 V to 1.39 V on a falling supply at 1 V/ms over the three corners (block_settle). The timer releases the gates 3.0 ms to 4.3 ms after the trip, after the rest of a 10 ms ramp at every corner. The detector has no switched hysteresis, because with it ngspice found no operating point of the amplifier at ss_cold in three forms (a hysteresis resistor of 800 um or 400 um bypassed once the supply was good, or bypassed once settle had finished). A supply that dwells at the trip only restarts the timer.
+     - rows ``settle_trip_up``, ``settle_trip_down``, ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``). The missing hysteresis stands in ``signoff/pending``.
    * - DR15
      - A pull-up of ``bulkgen`` sourced from S cannot be driven by the error amplifier and robs the tail.
      - high

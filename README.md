@@ -1,6 +1,6 @@
 # CCIA: capacitively coupled chopper instrumentation amplifier on SKY130
 
-The CCIA amplifies the differential signal of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a low-power microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor never sees a DC path into the chip. A folded-cascode OTA with a low-threshold PMOS input pair and a Miller second stage closes the loop through a feedback capacitor of 1/100 of the input capacitor. The pair sits in its own n-well, and the FBB pin selects whether that well follows the pair's common source or lies 0.3 V below it (forward body bias), which keeps the tail and the folded cascode in saturation at 1.62 V in the slow cold corner. Every block is transistors of the SKY130 kit, simulated in ngspice.
+The CCIA amplifies the differential signal of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a low-power microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor never sees a DC path into the chip. A folded-cascode OTA with a low-threshold PMOS input pair and a Miller second stage closes the loop through a feedback capacitor of 1/100 of the input capacitor. The pair sits in its own n-well, and the FBB pin selects whether that well follows the pair's common source or lies 0.3 V below it (forward body bias), which keeps the tail and the folded cascode in saturation at 1.62 V in the slow cold corner. After every start and every supply dip, the block `settle` ties the input gates and the second stage's load gate, which only pseudo-resistors hold, to their DC values and releases them in an order that stores neither the input nor OUT. Every block is transistors of the SKY130 kit, simulated in ngspice.
 
 ```
  INP, INN ──► chop_in ──► Cin ──► VGP, VGN ──► inpair ──► chop_out CH2 ──► fold ──► stage2 ──┬──► OUT
@@ -62,7 +62,7 @@ make amplify    # whole amplifier chopping at tt, FBB = 0 and 1: gain, supply cu
 make check      # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-Runs too long for CI are make targets whose results are committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at the crossings of the specification's ranges) and `make plots` the datasheet's curves. The vertical PNP and common-mode step runs of the datasheet are `signoff sim sweeps/datasheet.toml pnp` and `fbb_step`.
+Runs too long for CI are make targets whose results are committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at the crossings of the specification's ranges), `make powerup-long` writes `doc/powerup-long.md` (the power-up on a 10 ms supply ramp at every corner), `make recovery` writes `doc/recovery.md` (recovery from a railed start and after common-mode steps), and `make plots` the datasheet's curves. The datasheet's other recorded runs (vertical PNP, common-mode step of the well, offset ripple at every corner, input common mode, output swing, supply and common-mode rejection) are benches of `sweeps/datasheet.toml`, run with `signoff sim sweeps/datasheet.toml BENCH`.
 
 The project needs the sign-off tool `signoff`, with ngspice and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of figures not yet met and parts not yet built, which CI prints after every run.
 
@@ -71,6 +71,7 @@ The project needs the sign-off tool `signoff`, with ngspice and the SKY130 kit u
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `ccia` (`capbank` is typed by `tools/gen_capbank.py`) |
+| `tools/` | the generators of `capbank` and of bulkloop's opened top (`benches/ccia_genopen.inc`), the plots and the recorded runs |
 | `benches/` | ngspice testbenches, the scripts that two of them run (noise estimate, port current), and the model's command bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `model/` | the Python model of gain, ripple, offset and noise, fed by the model bench's block simulations |

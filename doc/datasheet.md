@@ -68,10 +68,30 @@ The step response above is OUT of the amplify bench at tt with FBB = 1 (schemati
 
 ## Driving the ADC
 
-A SAR ADC that reconnects its discharged 5 pF sampling capacitor pulls OUT down by about 1.3 V. The second stage's load has a quasi-floating gate coupled to O1, so it sources that charge at once, and the sample is within 2 uV (input-referred) of a continuously tracking one after 100 us of acquisition at every corner (acquire bench). The acquisition time must therefore be at least 100 us. Note that with the ADC's gate open OUT carries a chopper sawtooth of about 300 mV peak to peak at OUT = VCM + 0.5 V, because the feedback chopper moves 2 Cfb (OUT - VCM) of charge on OUT at every phase change. Only a sample taken after the acquisition time is meaningful.
+A SAR ADC that reconnects its discharged 5 pF sampling capacitor pulls OUT down by about 1.3 V. The second stage's load has a quasi-floating gate coupled to O1, so it sources that charge at once, and the sample is within 2.8 uV (input-referred) of a continuously tracking one after 100 us of acquisition at every corner (acquire bench). The acquisition time must therefore be at least 100 us. With the ADC's gate open, OUT dips by about 190 mV for about 10 ns at each phase change and is back within a few millivolts after 0.3 us (acquire bench, tt, FBB = 1), a spike that a 5 pF sample through 1 kOhm does not follow.
 
-With the 5 pF load connected, OUT shows a peak-to-peak excursion of 31 mV at tt, 23 mV at ss_cold and 37 mV at ff_hot over ten chopping periods at a -5 mV input, including the glitches at the phase changes (amplify, `ripple_mv`). The OTA's own offset (about 1.6 mV sigma, model bench, `vos_sigma_uv`) returns as a triangular ripple of about 70 mV peak to peak per sigma at tt, 52 mV at ss_cold and 93 mV at ff_hot (model bench, `ripple_model_mv`). A ripple-reduction loop is planned for a later revision.
+The OTA's own offset (about 1.6 mV sigma, model bench, `vos_sigma_uv`) is chopped, so its average is removed, but it returns as a triangle at the chopping frequency. Over ten mismatch samples the peak-to-peak excursion of OUT is 11 mV to 123 mV at tt, 5 mV to 89 mV at ss_cold and 19 mV to 170 mV at ff_hot, both settings (offset bench, `ripple_mv`, the last two recorded by `signoff sim sweeps/datasheet.toml offset`). A sample taken at an arbitrary instant of the period therefore carries up to 1.7 mV of input-referred error. The ADC must sample synchronously with the chopping clock, at the same point of every period, or average its samples over whole chopping periods. The model predicts each sample's ripple within 0.95 to 1.02 of the transistors at tt (row `model_ripple`). A ripple-reduction loop is planned for a later revision.
+
+## Input and output range
+
+These are recorded runs of the schematic (`signoff sim sweeps/datasheet.toml input_cm` and `swing`). With the input common mode held steady at 0 V, VDD/4, VDD/2, 3 VDD/4 or VDD from power-up, the gain is 39.979 dB to 39.998 dB at tt, ss_cold and ff_hot. At ss_cold (1.62 V), OUT driven to 0.201 V and to 1.418 V keeps 39.98 dB to 39.99 dB, with a mid-point linearity error of -0.08 % and +0.04 %. A step of the input common mode is a different matter, since it reaches the gates through Cin (see Start-up and recovery).
+
+## Supply and common-mode rejection
+
+Chopped runs with a 20 mV sine on the supply and a 100 mV common-mode sine on both inputs (`signoff sim sweeps/datasheet.toml rejection`, schematic, FBB = 0 and 1), referred to the input by the gain of 100:
+
+| Corner | PSRR, 100 Hz | PSRR, 1 kHz | CMRR, 100 Hz | CMRR, 1 kHz |
+|---|---|---|---|---|
+| tt | 76.1 dB | 56.7 dB | 107.9 dB | 106.0 dB |
+| ss_cold | 73.4 dB | 54.5 dB | 119.3 dB | 102.6 dB |
+| ff_hot | 76.9 dB | 59.0 dB | 102.2 dB | 108.5 dB |
+
+Each figure is the lower of the two settings. The PSRR is weak and falls by about 20 dB a decade, so 20 mV of supply ripple at 1 kHz appears as 30 uV to 38 uV at the input. The supply must be filtered or regulated accordingly. The slope suggests a disturbance entering after the input chopper and suppressed only by the loop gain, which is not yet confirmed by a run.
 
 ## Start-up and recovery
 
-The reference starts from 0 V within 7.3 us of a 10 us supply ramp at every corner (startup bench). The input gates are biased through pseudo-resistors whose resistance changes by about 1600 times between tt and ss_cold (block_switch bench): a gate returns from 50 mV in about 0.6 s at tt but in about 14 minutes at ss_cold. Any charge left on the gates at power-up or after an overload therefore acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The recorded recovery runs, and the largest common-mode step after which the amplifier recovers at once, are not done yet (`signoff/pending`). A gate reset is planned for a later revision.
+The reference starts from 0 V within 7.3 us of a 10 us supply ramp at every corner (startup bench). The input gates and the second stage's load gate are held only by pseudo-resistors, so the block `settle` puts them in a known state after every start. A supply detector (1.40 V to 1.48 V on a rising and 1.35 V to 1.39 V on a falling supply at 1 V/ms over the three corners, block_settle bench) resets a timer. Until it runs out, VGP and VGN are tied to VCM, the load gate to VBP, CP and CN are held at the inputs' mean, and OUT is opened from the feedback capacitors. The gates are released 3.0 ms to 4.3 ms after the detector trips, the input and feedback paths 0.25 ms to 1.3 ms later, and the load gate last. The output is valid about 7 ms after the supply passes 1.5 V, and after every dip below 1.35 V the same sequence runs again. The detector has no hysteresis, so a supply that dwells near 1.4 V keeps the amplifier settling.
+
+After a 10 us ramp or a dip to 1.3 V, with 2 mV of input present throughout, the supply current is 6.1 uA at tt and OUT's peak-to-peak excursion is at most 10.3 mV at every corner (powerup bench, rows `powerup_supply`, `powerup_ripple`, `dip_supply`, `dip_ripple`). The first cut without `settle` drew 14.1 uA at tt after the same start. The supply must complete its rise within the timer's run after the detector trips, which covers a 10 ms ramp from 0 V at every corner (`make powerup-long`, doc/powerup-long.md).
+
+RECOVERY_TEXT
