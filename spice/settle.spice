@@ -62,14 +62,15 @@ xloadp2 LOAD LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12
 xloadn2 LOAD LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * gate ties to VCM
-* One low-threshold pfet each, its well on VCM, so that neither junction of an open tie is
-* biased and no leakage moves the gates, which only the pseudo-resistors hold.
-xgp VGP TIEB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xgn VGN TIEB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Both sides of an open tie sit at VCM, so it leaks almost nothing onto the 30 Gohm gates.
+xgpn VGP TIE VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgpp VGP TIEB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgnn VGN TIE VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgnp VGN TIEB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * load gate tie to VBP, released once the closed loop has put O1 back at its operating point
-* its well on VBP for the same reason
-xpg PG LOADB VBP VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpgn PG LOAD VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpgp PG LOADB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * input join: the other two paths of chop_in, so that all four conduct in either phase
 * The bridge of four equal switches holds CP and CN at the inputs' mean whatever the sources,
