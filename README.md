@@ -13,27 +13,47 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-All figures below come from one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings. The transistor figures are from the schematic, since no block is drawn yet, and the two model rows are from the Python model fed by block simulations of that schematic. The noise of a clocked circuit has no exact simulation in ngspice, so the noise figures are estimates from `.noise` on the static signal path with the chopped sources folded.
+The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. Every transistor figure is from the schematic, since no block is drawn yet, and the noise figures are estimates from `.noise` on the static signal path. That run ends SIGNOFF OPEN, not PASS. Since the power-on block `settle` joined the top, ngspice finds no operating point, or a wrong one, in the static benches at some corners (noise, loopgain, headroom and the model's OTA decks), so those rows print no figure or a meaningless one. They stand in `signoff/pending` with the start-up overshoot of the well at ss_cold (0.419 V against 0.40 V). The chopped rows, among them gain, offset, bandwidth, supply current and every power-up and dip row, are met.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| gain, chopping | 39.5 dB to 40.5 dB | 39.980 dB | ss_cold, FBB = 1 | met |
-| residual input offset, ten mismatch samples at tt | ±100 uV | -34.5 uV | tt, FBB = 1, sample 4 | met (all 20 samples from -34.5 uV to +2.8 uV) |
-| input noise, 100 Hz to 1 kHz (estimate) | at most 90 nV/rtHz | 63.7 nV/rtHz | ff_hot, FBB = 1 | met |
-| input noise at tt with forward bias (estimate, stretch) | at most 70 nV/rtHz | 61.4 nV/rtHz | tt, FBB = 1 | met |
-| gain at 1 kHz relative to DC | at least -3 dB | -1.01 dB | ss_cold, FBB = 1 | met |
-| OTA phase margin, choppers static | at least 55 degrees | 100.1 degrees | ff_hot, FBB = 1 | met |
-| reference start-up from 0 V | at most 200 us | 7.3 us | ss_cold | met |
-| supply current | at most 8 uA | 5.67 uA | tt | met |
-| junction current at 85 C with forward bias | at most 10 % of supply | 0.113 % | ss_cold devices at 85 C | met |
-| model against transistors, gain | ±0.2 dB | 0.006 dB | ss_cold, FBB = 1 | met (model) |
-| gain predicted by the model | 39.5 dB to 40.5 dB | 39.985 dB | ss_cold, FBB = 0 | met (model) |
-| S - WELL with FBB = 1 | 0.25 V to 0.35 V | 0.291 V to 0.308 V | ff_hot, ss_cold | met |
-| S - WELL with FBB = 0 | ±10 mV | 0.4 uV | tt | met |
-| largest forward bias during start-up | at most 0.40 V | 0.322 V | ss_cold, FBB = 1 | met |
-| error of an ADC sample after 100 us of acquisition | ±10 uV at the input | 2.0 uV | ss_cold, FBB = 0 | met |
-
-The model's predicted gain, the last four rows and the headroom rows (every stacked device at least 50 mV over its saturation voltage, the sinks at least 100 mV, the tail's saturation voltage at most 100 mV) are the project's own. The peak-to-peak excursion of OUT over ten chopping periods at a -5 mV input, with the glitches at the phase changes included, is 31 mV at tt, 23 mV at ss_cold and 37 mV at ff_hot (amplify, `ripple_mv`). The sign-off run ends SIGNOFF PASS, judged on the schematic. The specification also asks for the drawn and extracted core, which is not built yet, and `signoff/pending` lists it with the other parts still to come.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole amplifier, chopped gain at typical | at least 39.5, at most 40.5 | 39.991 | dB | tt fbb=1 | 39.991 | 39.991 | met on the schematic |
+| closed-loop gain, chopping (extracted core) | at least 39.5, at most 40.5 | 39.984 | dB | ss_cold fbb=1 | 39.984 | 39.993 | met on the schematic |
+| residual input offset after chopping, mismatch, no trim | at least -100, at most 100 | -27.895 | uV | tt fbb=1 sample 9 | -27.895 | -1.2732 | met on the schematic |
+| input noise 100 Hz to 1 kHz (estimate from .noise) | at most 90 | 8.094e+06 | nV/rtHz | tt fbb=0 | 60.336 | 8.094e+06 | missed on the schematic |
+| input noise at typical with forward bias (estimate) | at most 70 | 7.8369e+06 | nV/rtHz | tt fbb=1 | 7.8369e+06 | 7.8369e+06 | missed on the schematic (stretch) |
+| gain at 1 kHz relative to DC, chopping (extracted core) | at least -3 | -0.85422 | dB | ss_cold fbb=1 | -0.85422 | -0.27878 | met on the schematic |
+| OTA loop phase margin, choppers static | at least 55 |  | deg |  |  |  | not measured |
+| reference start-up from 0 V to 90 % of settled current | at most 200 | 7.2796 | us | ss_cold fbb=1 | 5.7445 | 7.2796 | met on the schematic |
+| supply current, chopping | at most 8 | 6.0105 | uA | tt fbb=0 | 6.0079 | 6.0105 | met on the schematic |
+| input-pair bulk-junction current at 85 C with forward bias, share of supply current (extracted core) | at most 10 | 0.11469 | % | ss_cold fbb=1 temp=85 | 0.097763 | 0.11469 | met on the schematic |
+| model minus transistors, closed-loop gain | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
+| S - WELL with forward bias, chopping | at least 0.25, at most 0.35 | 0.31475 | V | ss_cold fbb=1 | 0.2908 | 0.31475 | met on the schematic |
+| S - WELL without forward bias, chopping | at least -0.01, at most 0.01 | -2.0854e-07 | V | tt fbb=0 | -2.0854e-07 | -9.1218e-08 | met on the schematic |
+| largest forward bias of the pair's well during start-up | at most 0.4 | 0.41888 | V | ss_cold fbb=1 | 0.01968 | 0.41888 | missed on the schematic |
+| largest forward bias of the pair's well during common-mode steps of +0.3 V and -0.3 V, chopping | at most 0.4 | 0.37562 | V | ss_cold fbb=1 | 0.00083489 | 0.37562 | met on the schematic |
+| phase margin of the bulk-bias loop through bulkmux and the well, choppers static | at least 55 | 74.269 | deg | ss_cold fbb=1 | 74.269 | 79.996 | met on the schematic |
+| folding nodes over the sinks' saturation voltage, so the unchopped cascodes stay out | at least 100 |  | mV |  |  |  | not measured |
+| tail saturation voltage | at most 100 |  | mV |  |  |  | not measured |
+| tail over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| casn over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| mirror over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| casp over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| pair over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| stage2 over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| load over its saturation voltage | at least 50 |  | mV |  |  |  | not measured |
+| input-referred error of an ADC sample after 100 us of acquisition | at least -10, at most 10 | 8.8032 | uV | ss_cold fbb=0 | -1.3597 | 8.8032 | met on the schematic |
+| closed-loop gain predicted by the Python model from block simulations | at least 39.5, at most 40.5 |  | dB |  |  |  | not measured |
+| model over transistors, chopper ripple of one mismatch sample | at least 0.8, at most 1.2 |  |  |  |  |  | not measured |
+| supply current after a 10 us ramp from 0 V and settling | at most 8 | 6.204 | uA | tt dip=0 fbb=0 | 6.2012 | 6.204 | met on the schematic |
+| OUT peak to peak over ten periods after a 10 us ramp, 2 mV input present, no mismatch | at most 20 | 10.716 | mV | tt dip=0 fbb=0 | 8.9574 | 10.716 | met on the schematic |
+| largest S - WELL from a 10 us ramp to the end of settling | at most 0.4 | 0.41951 | V | ss_cold dip=0 fbb=1 | 0.018415 | 0.41951 | missed on the schematic |
+| supply current after a dip to 1.3 V and settling | at most 8 | 6.2043 | uA | tt dip=1 fbb=0 | 6.2013 | 6.2043 | met on the schematic |
+| OUT peak to peak over ten periods after a dip to 1.3 V, 2 mV input present, no mismatch | at most 20 | 10.702 | mV | tt dip=1 fbb=0 | 6.176 | 10.702 | met on the schematic |
+| largest S - WELL through a dip to 1.3 V | at most 0.4 | 0.3937 | V | ss_cold dip=1 fbb=1 | 0.0015329 | 0.3937 | met on the schematic |
+| supply detector's rising trip, 1 V/ms | at most 1.6 | 1.4815 | V | ss_cold | 1.402 | 1.4815 | met on the schematic |
+| supply detector's falling trip, 1 V/ms | at least 1.33 | 1.3455 | V | ff_hot | 1.3455 | 1.3882 | met on the schematic |
+| gate ties released ahead of the input and feedback joins | at least 10 | 326 | us | ss_cold | 326 | 1706 | met on the schematic |
 
 ![OUT of the amplify bench at tt with FBB = 1, schematic](doc/amplify_out.png)
 

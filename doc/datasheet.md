@@ -1,6 +1,6 @@
 # CCIA datasheet
 
-The CCIA is a capacitively coupled chopper instrumentation amplifier for the SKY130 process. It amplifies the differential voltage of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor sees no DC path into the chip and its common mode may sit anywhere from 0 V to VDD. A pin selects forward body bias of the PMOS input pair, which keeps the amplifier in saturation at 1.62 V in the slow cold corner.
+The CCIA is a capacitively coupled chopper instrumentation amplifier for the SKY130 process. It amplifies the differential voltage of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor sees no DC path into the chip and its common mode may sit anywhere from 0 V to VDD when it is steady (input_cm run, see Input and output range). A pin selects forward body bias of the PMOS input pair, which keeps the amplifier in saturation at 1.62 V in the slow cold corner.
 
 Every figure in this document is from the schematic (no block is drawn yet) and names its run. The sign-off run is `signoff run signoff/ccia.toml` of 2026-12-24 at the three sign-off corners:
 
@@ -26,7 +26,7 @@ The testbenches drive INP and INN through 1 kOhm each, VCM through 10 kOhm, and 
 
 ## Electrical characteristics
 
-Worst case over the three corners and both FBB settings, from the sign-off run.
+Worst case over the three corners and both FBB settings, from the sign-off run of the first cut, before `settle` and the present output stage of `bulkgen` were added. The run of the present design is the table in the README, where the static benches (noise, phase margin, headroom, the model) print no valid figure yet.
 
 | Parameter | Limit | Worst | Typical (tt) | Unit |
 |---|---|---|---|---|
@@ -94,4 +94,4 @@ The reference starts from 0 V within 7.3 us of a 10 us supply ramp at every corn
 
 After a 10 us ramp or a dip to 1.3 V, with 2 mV of input present throughout, the supply current is 6.1 uA at tt and OUT's peak-to-peak excursion is at most 10.3 mV at every corner (powerup bench, rows `powerup_supply`, `powerup_ripple`, `dip_supply`, `dip_ripple`). The first cut without `settle` drew 14.1 uA at tt after the same start. The supply must complete its rise within the timer's run after the detector trips, which covers a 10 ms ramp from 0 V at every corner (`make powerup-long`, doc/powerup-long.md).
 
-RECOVERY_TEXT
+The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The gates' recovery from a railed start takes a time constant of 0.25 s at tt and 1 ms at ff_hot (`signoff sim sweeps/recovery.toml recovery_gates`, schematic, FBB = 1, the tt run made on the first cut and the ff_hot run with `settle` in the top, before the present `bulkgen`). The recorded recovery runs at ss_cold and the largest common-mode step after which the amplifier recovers at once are not done yet (`signoff/pending`).
