@@ -13,7 +13,7 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. Every transistor figure is from the schematic, since no block is drawn yet, and the noise figures are estimates from `.noise` on the static signal path. That run ends SIGNOFF OPEN, not PASS. Since the power-on block `settle` joined the top, ngspice finds no operating point, or a wrong one, in the static benches at some corners (noise, loopgain, headroom and the model's OTA decks), so those rows print no figure or a meaningless one. They stand in `signoff/pending` with the start-up overshoot of the well at ss_cold (0.419 V against 0.40 V). The chopped rows, among them gain, offset, bandwidth, supply current and every power-up and dip row, are met.
+The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. Every transistor figure is from the schematic, since no block is drawn yet, and the noise figures are estimates from `.noise` on the static signal path. That run ended SIGNOFF FAIL, because its misses were entered in `signoff/pending` only after it, and the state committed here is not signed off. Since the power-on block `settle` joined the top, ngspice finds no operating point, or a wrong one, in the static benches at some corners (noise, loopgain, headroom and the model's OTA decks), so those rows print no figure or a meaningless one. They stand in `signoff/pending` with the start-up overshoot of the well at ss_cold (0.419 V against 0.40 V). The chopped rows, among them gain, offset, bandwidth, supply current and every power-up and dip row, are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
