@@ -6,8 +6,8 @@
 * where two bare Vgs would spread by 0.3 V.
 * No switched hysteresis: with it ngspice found no operating point of the amplifier at ss_cold.
 * A supply that dwells at the trip only restarts the timer, so settle holds until it has left.
-xsource X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half a reference unit, 0.12 uA at 27 C
-xdrop1 X D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, 0.44 V at 27 C
+xsource X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half a reference unit, 0.17 uA at tt
+xdrop1 X D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, about 0.6 V at tt
 xdrop2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=950
 xdrop3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=950
 xdrop4 D3 A VSS sky130_fd_pr__res_high_po w=0.35 l=950
@@ -25,7 +25,7 @@ xgoodbn GOODB GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps
 
 * timer, held at 0 V until the supply is good
 * Without reference current it never runs, so the ties hold through the whole ramp.
-xcharge1 C1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ twelve in series for about 0.4 nA, where the narrow channel runs several times the unit's density
+xcharge1 C1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ twelve in series for about 0.85 nA at tt, where the narrow channel runs several times the unit's density
 xcharge2 C2 VBP C1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcharge3 C3 VBP C2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcharge4 C4 VBP C3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
