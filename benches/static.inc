@@ -15,7 +15,14 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* settle idle: its timer node carries nanoamperes, so the operating point search is given a
-* fixture that holds it at VDD and carries no current once it is there
+* settle idle: its timer node carries nanoamperes and its latch folds the operating-point
+* search, so the search is given a fixture that holds it at VDD all along and carries no
+* current once the supply is good
 .nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
-rfixtimer xdut.xsettle.t vdd 1meg
+rfixtimer xdut.xsettle.t vdd 1k
+
+* the load gate is held only by a pseudo-resistor: ngspice puts gmin (1e-12 S) across every
+* junction, as much as the pseudo-resistor's conductance, so settle's open tie would set its
+* dc (0.2 V above VBP at ss_cold); 1e12 H gives it the pseudo-resistor's dc and is open at
+* 10 Hz and above
+lfixpg xdut.pg xdut.vbp 1e12
