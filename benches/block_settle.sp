@@ -26,7 +26,7 @@ rfn of fn 5k
 
 .control
 set num_threads=1
-save v(vdd) i(vsettle) v(xdut.good) v(xdut.tie) v(xdut.hold) v(xdut.load)
+save v(vdd) i(vsettle) v(xdut.good) v(xdut.tieb) v(xdut.hold) v(xdut.loadb)
 tran 0.2u 20m 0 2u uic
 
 * trips on the slow triangle, 1 V/ms
@@ -39,9 +39,9 @@ echo "trip_up_v = $&trip_up_v"
 echo "trip_down_v = $&trip_down_v"
 
 * release after the 10 us ramp at 4.01 ms
-let tie = v(xdut.tie) - 0.5*v(vdd)
+let tie = 0.5*v(vdd) - v(xdut.tieb)
 let held = v(xdut.hold) - 0.5*v(vdd)
-let loaded = v(xdut.load) - 0.5*v(vdd)
+let loaded = 0.5*v(vdd) - v(xdut.loadb)
 meas tran tie_off when tie=0 fall=1 from=4.1m to=14m
 meas tran hold_off when held=0 fall=1 from=4.1m to=14m
 meas tran load_off when loaded=0 fall=1 from=4.1m to=14m

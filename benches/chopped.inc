@@ -21,7 +21,3 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 
 * settle idle: its detector and timer latch, and a failed operating point would leave them anywhere
 .ic v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
-
-* the load gate's dc as its pseudo-resistor sets it, against ngspice's gmin across the open
-* tie's junctions (see static.inc); open from 10 Hz up
-lfixpg xdut.pg xdut.vbp 1e12

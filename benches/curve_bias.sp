@@ -5,8 +5,6 @@ CCIA curve_bias: S - WELL at the operating point, choppers static and OUT at VCM
 
 * dc loop fixture: 1e12 H from OUT to the inverting gate
 lfix out xdut.vgn 1e12
-* the free gate likewise: its open tie in settle would set its dc through gmin
-lfixgp xdut.vgp vcm 1e12
 
 .control
 set num_threads=1

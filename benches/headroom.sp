@@ -3,8 +3,6 @@ CCIA headroom: margin of every stacked device over its saturation voltage, and t
 .include static.inc
 .include ../spice/ccia.spice
 lfix out xdut.vgn 1e12
-* the free gate likewise: its open tie in settle would set its dc through gmin
-lfixgp xdut.vgp vcm 1e12
 
 .control
 set num_threads=1

@@ -9,8 +9,6 @@ rloop xdut.vgn lp 1
 vinj lp out dc 0 ac 1
 iinj 0 lp dc 0 ac 0
 lfix out xdut.vgn 1e12
-* the free gate likewise: its open tie in settle would set its dc through gmin
-lfixgp xdut.vgp vcm 1e12
 
 .control
 set num_threads=1

@@ -122,15 +122,9 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* settle idle and the pseudo-resistors' dc, as in static.inc; the free gate's fixture follows
-* the phase: VGP's in phase 1, VGN's in phase 2
+* settle idle, as in static.inc
 .nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
 rfixtimer xdut.xsettle.t vdd 1k
-lfixpg xdut.pg xdut.vbp 1e12
-lfixgp xdut.vgp fixgp 1e12
-rfixgp fixgp vcm 1
-lfixgn xdut.vgn fixgn 1e12
-rfixgn fixgn vcm 1e30
 
 * unity loops with double injection: phase 1 closes on VGN, phase 2 on VGP
 * the open loop is 1e30 ohm, since 1e15 against the 30 Gohm pseudo-resistor still closes
@@ -181,7 +175,7 @@ def ota_deck(env, seed=None, loop=None):
         lines.append(LOOP_GAIN.format(point="lpn", voltage="vinjn", current="iinjn", first="ac1", phase=1,
                                       fchop=CHOP_HZ))
 
-    lines += ["alter vphi1 dc = 0", "alter vphi2 dc = op1.vddv", "alter rloopn = 1e30", "alter rloopp = 1", "alter rfixgp = 1e30", "alter rfixgn = 1",
+    lines += ["alter vphi1 dc = 0", "alter vphi2 dc = op1.vddv", "alter rloopn = 1e30", "alter rloopp = 1",
               "alter vinjn acmag = 0", "alter vinjp acmag = 1",
               "op", "let vos_2 = v(out) - v(xdut.vgn)", "let balance_2 = v(out) - v(vcm)"]
     if loop:

@@ -5,8 +5,6 @@ CCIA noise: input noise estimate from .noise on the static signal path
 
 * dc loop fixture: 1e12 H from OUT to the inverting gate, a notch with Cfb near 0.5 Hz
 lfix out xdut.vgn 1e12
-* the free gate likewise: its open tie in settle would set its dc through gmin
-lfixgp xdut.vgp vcm 1e12
 
 .control
 set num_threads=1

@@ -39,7 +39,7 @@ xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control
 set num_threads=1
-save i(vramp) v(vdd) v(xdut.xsettle.load) v(out) v(vcm) v(xdut.s) v(xdut.well) v(xdut.xsettle.tie) v(xdut.xsettle.hold)
+save i(vramp) v(vdd) v(xdut.xsettle.loadb) v(out) v(vcm) v(xdut.s) v(xdut.well) v(xdut.xsettle.tieb) v(xdut.xsettle.hold)
 tran 0.2u $&stop 0 0.5u
 
 * ten whole chopping periods at the end
@@ -49,11 +49,11 @@ meas tran outavg avg outref from=$&from to=$&stop
 meas tran outpp pp v(out) from=$&from to=$&stop
 let bias = v(xdut.s) - v(xdut.well)
 meas tran bias_max_v max bias
-let tie = v(xdut.xsettle.tie) - 0.5*v(vdd)
+let tie = 0.5*v(vdd) - v(xdut.xsettle.tieb)
 let restart = v(xdut.xsettle.hold) - 0.5*v(vdd)
 meas tran tie_off when tie=0 fall=last
 meas tran join_off when restart=0 fall=last
-let loadgate = v(xdut.xsettle.load) - 0.5*v(vdd)
+let loadgate = 0.5*v(vdd) - v(xdut.xsettle.loadb)
 meas tran load_off when loadgate=0 fall=last
 
 let idd_ua = -idd*1e6

@@ -20,9 +20,3 @@ xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * current once the supply is good
 .nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
 rfixtimer xdut.xsettle.t vdd 1k
-
-* the load gate is held only by a pseudo-resistor: ngspice puts gmin (1e-12 S) across every
-* junction, as much as the pseudo-resistor's conductance, so settle's open tie would set its
-* dc (0.2 V above VBP at ss_cold); 1e12 H gives it the pseudo-resistor's dc and is open at
-* 10 Hz and above
-lfixpg xdut.pg xdut.vbp 1e12
