@@ -1,5 +1,5 @@
 power-on settling alone: detector trips, release order and times, idle current
-vdd vdd 0 pwl(0 0 2m 2.0 4m 0 4.01m 0 4.02m {vdd} 14m {vdd} 14.01m 1.3 14.11m 1.3 14.12m {vdd})
+vdd vdd 0 pwl(0 0 2m 2.0 4m 0 4.01m 0 4.02m {vdd} 14m {vdd} 14.01m 1.3 14.11m 1.3 14.12m {vdd} 20m {vdd} 26m 1.3 32m {vdd})
 vsettle vdds vdd 0
 xbias vdd 0 vbp vbn vbnc vbpc vfold ib betaref
 xdut vdds 0 vbp vcm vgp vgn pg out of fp fn inp inn cp cn settle
@@ -27,7 +27,7 @@ rfn of fn 5k
 .control
 set num_threads=1
 save v(vdd) i(vsettle) v(xdut.good) v(xdut.tieb) v(xdut.hold) v(xdut.loadb)
-tran 0.2u 20m 0 2u uic
+tran 0.2u 32m 0 2u uic
 
 * trips on the slow triangle, 1 V/ms
 let good = v(xdut.good) - 0.5*v(vdd)
@@ -63,5 +63,11 @@ echo "dip_settle_ms = $&dip_settle_ms"
 meas tran idle avg i(vsettle) from=13.5m to=14m
 let idle_na = -1e9*idle
 echo "idle_na = $&idle_na"
+
+* hysteresis on a slow fall to 1.3 V and rise back, 0.05 V/ms to 0.11 V/ms, where the filter's lag is a few mV
+meas tran slow_down find v(vdd) when good=0 fall=1 from=20m to=26m
+meas tran slow_up find v(vdd) when good=0 rise=1 from=26m to=32m
+let hysteresis_mv = 1e3*(slow_up - slow_down)
+echo "hysteresis_mv = $&hysteresis_mv"
 .endc
 .end

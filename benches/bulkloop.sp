@@ -21,6 +21,7 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb genout genin ccia_genopen
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 lfix out xdut.vgn 1e12
+.include settle_idle.inc
 
 * injection where GEN leaves bulkgen
 vinj genin genout dc 0 ac 1

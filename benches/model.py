@@ -122,7 +122,7 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* settle idle, as in static.inc
+* settle idle, as in settle_idle.inc
 .nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
 rfixtimer xdut.xsettle.t vdd 1k
 

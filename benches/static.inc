@@ -15,8 +15,4 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 radc out adc 1k
 xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* settle idle: its timer node carries nanoamperes and its latch folds the operating-point
-* search, so the search is given a fixture that holds it at VDD all along and carries no
-* current once the supply is good
-.nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
-rfixtimer xdut.xsettle.t vdd 1k
+.include settle_idle.inc

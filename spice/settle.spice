@@ -4,10 +4,12 @@
 * The trip is two low-threshold Vgs plus I*R at the reference's PTAT current, so the
 * diodes' fall with temperature and the drop's rise cancel: about 1.4 V at every corner,
 * where two bare Vgs would spread by 0.3 V.
-* No switched hysteresis: with it ngspice found no operating point of the amplifier at ss_cold.
-* A supply that dwells at the trip only restarts the timer, so settle holds until it has left.
+* A resistor in the drop, shorted once the supply is good, gives 26 mV to 37 mV of hysteresis
+* (block_settle, slow ramps), so a supply that dwells at the trip does not chatter.
 xsource X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half a reference unit, 0.17 uA at tt
-xdrop1 X D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, about 0.6 V at tt
+xhyst X H VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ hysteresis: about 30 mV more drop until the supply is good
+xbypass X GOODB H VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shorts xhyst once the supply is good; at X, near VDD, it has a volt of gate drive
+xdrop1 H D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, about 0.6 V at tt
 xdrop2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=950
 xdrop3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=950
 xdrop4 D3 A VSS sky130_fd_pr__res_high_po w=0.35 l=950

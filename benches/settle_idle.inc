@@ -1,0 +1,5 @@
+* settle idle: its timer node carries nanoamperes and its latch folds the operating-point
+* search, so the search is given a fixture that holds it at VDD all along and carries no
+* current once the supply is good
+.nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
+rfixtimer xdut.xsettle.t vdd 1k
