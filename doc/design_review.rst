@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, and the review of the revision that followed added DR12 to DR16. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work began, and a 
      - A reference that never starts passed the start-up row, because displacement current crosses 90 % of a leakage-level "settled" current within nanoseconds.
      - high
      - ``start_us`` is printed only when the reference current after 250 us is above 0.09 uA, half of the lowest design current at any corner, and is taken at the last crossing of 90 %. The supply ramp is 10 us.
-     - startup bench, row ``startup``, and the planted fault with the start-up device's drain unconnected, which fails the row at tt and ss_cold (at ff_hot the reference starts by leakage alone). The 1 us and 10 ms ramps are recorded by ``make crossings``. On the 10 ms ramp with FBB = 1 the well reaches 0.459 V of forward bias for about 10 us, which stays open in ``signoff/pending``.
+     - startup bench, row ``startup``; block_reference bench (the reference alone), row ``reference_start``, and the planted fault with the start-up device's drain unconnected, which leaves the reference alone unstarted at ss_cold and starting after 163 us at tt by leakage (see R15). The 1 us and 10 ms ramps are recorded by ``make crossings`` and ``make powerup-long``. On the 10 ms ramp with FBB = 1 the well reaches 0.419 V of forward bias at ss_cold, which stays open in ``signoff/pending`` (powerup-long-bias).
    * - DR4
      - Nothing showed that FBB = 1 forward biases the well, so a dead FBB pin passed every row.
      - high
@@ -90,8 +90,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - DR14
      - A timer from the reference's start ends before a slow supply ramp does, and a dip to 1.3 V never stops the reference.
      - high
-     - A supply detector resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.40 V to 1.48 V on a rising and 1.35 V to 1.39 V on a falling supply at 1 V/ms over the three corners (block_settle). The timer releases the gates 3.0 ms to 4.3 ms after the trip, after the rest of a 10 ms ramp at every corner. The detector has no switched hysteresis, because with it ngspice found no operating point of the amplifier at ss_cold in three forms (a hysteresis resistor of 800 um or 400 um bypassed once the supply was good, or bypassed once settle had finished). A supply that dwells at the trip only restarts the timer.
-     - rows ``settle_trip_up``, ``settle_trip_down``, ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``). The missing hysteresis stands in ``signoff/pending``.
+     - A supply detector resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.43 V to 1.54 V on a rising and 1.35 V to 1.40 V on a falling supply at 1 V/ms over the three corners (block_settle). A 200 um resistor in the drop, shorted once the supply is good, gives 26 mV to 37 mV of hysteresis on slow ramps. The timer releases the gates 3.0 ms to 4.3 ms after the trip, after the rest of a 10 ms ramp at every corner. Three earlier forms of the hysteresis had left the static benches without an operating point, which was the bench's timer fixture and not the hysteresis (R14).
+     - rows ``settle_trip_up``, ``settle_trip_down``, ``settle_hysteresis`` (at least 20 mV), ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``).
    * - DR15
      - A pull-up of ``bulkgen`` sourced from S cannot be driven by the error amplifier and robs the tail.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work began, and a 
      - A 0.3 V common-mode step or the first clock edge after a slow ramp took S - WELL to 0.42 V to 0.48 V, because the boot capacitor's lift of GEN turned bulkgen's pull-up off.
      - high
      - See DR15.
-     - rows ``bias_steps``, ``bias_startup``, ``powerup_bias`` and ``dip_bias``.
+     - rows ``bias_steps``, ``bias_startup``, ``powerup_bias`` and ``dip_bias`` on the 10 us ramp. On a 10 ms ramp at ss_cold the well still reaches 0.419 V, pending after three recorded attempts (doc/notes/forward-bias-overshoot.md).
    * - R6
      - The stability of bulkgen's loop, closed through bulkmux and the pair's well, was not shown.
      - medium
@@ -157,3 +157,13 @@ The plan was reviewed against the specification before design work began, and a 
      - low
      - Planted. CH4 and CH2 are both make-before-break, and the mirror's mismatch is chopped whichever phase CH4 takes, so the offset row stays met (-29.3 uV to +0.6 uV at tt against -34.5 uV to +2.8 uV without the slip). The slip is harmless and no row can catch it.
      - fault ``ch4_phases_swapped``, listed as a miss in ``signoff/pending``.
+   * - R14
+     - With ``settle`` in the top the static benches found no operating point, or the held state, at some corners. Noise read up to 8.1e6 nV/rtHz at tt, and five of six loopgain runs printed no margin. The open ties' transmission gates also put junctions to VDD and VSS on PG and the gates. Under ngspice's junction gmin those junctions set PG 0.2 V above VBP at ss_cold, and the chopped runs began with 3.55 uA of supply instead of 4.15 uA.
+     - high
+     - The ties are single low-threshold pfets with their wells on VCM and on VBP, so the only junction on the tied node goes to its own target. The static benches' fixture on the timer node is 1 kohm (``benches/settle_idle.inc``), so the search never crosses the latch's fold. Note: doc/notes/static-operating-point.md.
+     - rows ``noise``, ``phase_margin``, the nine headroom rows, ``model_gain``, ``gain_model``, ``model_ripple`` and ``bulk_margin``, met at every corner.
+   * - R15
+     - Once the ties were pfets, the reference started without its start-up device, because the load-gate tie couples VBP into the second stage's 4 pF while the supply rises. This happened on 1 us to 10 ms ramps, so the start-up fault no longer failed the row ``startup``.
+     - medium
+     - The coupling is kept, since it only helps the start. The start-up device is judged on the reference alone.
+     - block_reference bench, row ``reference_start``, and the planted fault ``startup_open`` aimed at it.

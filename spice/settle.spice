@@ -4,21 +4,21 @@
 * The trip is two low-threshold Vgs plus I*R at the reference's PTAT current, so the
 * diodes' fall with temperature and the drop's rise cancel: about 1.4 V at every corner,
 * where two bare Vgs would spread by 0.3 V.
-* A resistor in the drop, shorted once the supply is good, gives 26 mV to 37 mV of hysteresis
+* A resistor in the drop, shorted once the supply is good, gives 25 mV to 33 mV of hysteresis
 * (block_settle, slow ramps), so a supply that dwells at the trip does not chatter.
 xsource X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half a reference unit, 0.17 uA at tt
 xhyst X H VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ hysteresis: about 30 mV more drop until the supply is good
 xbypass X GOODB H VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shorts xhyst once the supply is good; at X, near VDD, it has a volt of gate drive
-xdrop1 H D1 VSS sky130_fd_pr__res_high_po w=0.35 l=950 $ 3.8 mm in four pieces, about 0.6 V at tt
-xdrop2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=950
-xdrop3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=950
-xdrop4 D3 A VSS sky130_fd_pr__res_high_po w=0.35 l=950
+xdrop1 H D1 VSS sky130_fd_pr__res_high_po w=0.35 l=1150 $ 4.6 mm in four pieces, about 0.7 V at tt
+xdrop2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=1150
+xdrop3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=1150
+xdrop4 D3 A VSS sky130_fd_pr__res_high_po w=0.35 l=1150
 xdiode1 A A B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xdiode2 B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* the stack's current against three quarters of the source: Y falls once xsource saturates
+* the stack's current against half of the source: Y falls once xsource saturates
 xcopy Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xthreshold Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=1.5 as=0.65 ad=0.65 ps=5.08 pd=5.08
+xthreshold Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ half of xsource: at three quarters one mismatch sample in ten at tt read the full supply as low
 xfilter Y VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: the load gate's tie couples O1's swings into VBP, and Y must not reset the timer on them
 xgoodp GOOD Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xgoodn GOOD Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42

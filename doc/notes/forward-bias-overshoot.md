@@ -30,3 +30,31 @@ Schematic, FBB = 1. The largest S - WELL is taken over the whole run.
 | bulkloop bench, phase margin after | 74.4 deg | 74.3 deg | 80.0 deg |
 
 The steps bench holds 2 mV across the inputs and moves both inputs by +0.3 V and then -0.3 V with 10 us edges. With FBB = 0, S - WELL stays below 2 mV in the same runs.
+
+## Start-up at ss_cold after settle joined
+
+With `settle` in the top and its ties built as transmission gates, the startup bench read 0.419 V at ss_cold with FBB = 1 on the 10 us ramp. About 45 us into the start, GEN fell 0.1 V below its final value while the sinks came up with the reference. The pull-up had been left weak, and its gate needed about 25 us to slew the 0.3 V to full conduction at the driver's 40 nA.
+
+The ties are now single low-threshold pfets with their wells on VCM and VBP (see the note on the static operating point). With them the 10 us ramp reads at most 0.373 V (tt, FBB = 1) and 0.338 V at ss_cold (startup bench, schematic).
+
+A 10 ms ramp still reads 0.419 V at ss_cold with FBB = 1 (startup bench at ramp=10m, schematic). Here the reference starts at about 1.0 V of supply, 6.3 ms into the ramp. bulkgen's loop has no headroom there: GEN falls to 0.03 V, and the well follows as far as bulkmux's passes let it (0.52 V against S at 0.93 V). This run is below the specified supply range, and it is held in `signoff/pending` as powerup-long-bias.
+
+Three attempts, each in a copy, schematic, FBB = 1:
+
+| Attempt | Run | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| bulkgen's driver doubled (four driver fingers, four gate sinks) | startup, 10 us, transmission-gate ties | | 0.321 V | |
+| the same | startup, 10 us, pfet ties | 0.519 V | 0.349 V | 0.397 V |
+| the same | bulkloop, phase margin | 68.4 deg | | 72.8 deg |
+| well held on S until settle releases the gates (bulkmux's select gated by settle) | startup, 10 ms | | 0.025 V | |
+| the same | powerup, 10 us, switch-over at the release | 0.429 V | 0.478 V | 0.363 V |
+| xpullup held on (its gate to VSS) while settle's detector reads the supply as low | startup, 10 ms | | 0.412 V | |
+| the same | startup, 10 us | | 0.398 V | |
+
+None of the three was kept:
+
+- The doubled driver speeds the pull-up's gate, but with the pfet ties the faster loop overshoots the other way at tt.
+- Holding the well on S moves the hazard to the switch-over: GEN and the well share charge, GEN jumps to S, and the same slew of the pull-up's gate follows.
+- Holding the pull-up on hands the loop a start with the pull-up too strong, and its gate then slews up past the balance.
+
+A soft switch-over, with bulkmux's pass gates ramped over several hundred microseconds so that the well's charge reaches GEN below the sinks' current, is the next candidate.
