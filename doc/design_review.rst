@@ -90,8 +90,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - DR14
      - A timer from the reference's start ends before a slow supply ramp does, and a dip to 1.3 V never stops the reference.
      - high
-     - A supply detector resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.43 V to 1.54 V on a rising and 1.35 V to 1.40 V on a falling supply at 1 V/ms over the three corners (block_settle). A 200 um resistor in the drop, shorted once the supply is good, gives 26 mV to 37 mV of hysteresis on slow ramps. The timer releases the gates 3.0 ms to 4.3 ms after the trip, after the rest of a 10 ms ramp at every corner. Three earlier forms of the hysteresis had left the static benches without an operating point, which was the bench's timer fixture and not the hysteresis (R14).
-     - rows ``settle_trip_up``, ``settle_trip_down``, ``settle_hysteresis`` (at least 20 mV), ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``).
+     - A supply detector resets the timer. Its trip is two low-threshold Vgs plus I*R at the reference's PTAT current, which cancel in temperature: 1.43 V to 1.56 V on a rising and 1.34 V to 1.42 V on a falling supply at 1 V/ms over the three corners (block_settle). A 200 um resistor in the drop, shorted once the supply is good, gives 25 mV to 33 mV of hysteresis on slow ramps. The comparator sets the stack's current against half of the source's, since at three quarters one mismatch sample in ten at tt read the full supply as low (doc/notes/detector-mismatch.md). The timer releases the gates 3.0 ms to 4.3 ms after the trip, after the rest of a 10 ms ramp at every corner. Three earlier forms of the hysteresis had left the static benches without an operating point, which was the bench's timer fixture and not the hysteresis (R14).
+     - rows ``settle_trip_up``, ``settle_trip_down``, ``settle_hysteresis`` (at least 20 mV), ``offset`` (twenty mismatch samples at tt, which first showed the detector's mismatch), ``powerup_supply``, ``dip_supply``, ``dip_ripple``, and the recorded 10 ms ramp runs (``make powerup-long``).
    * - DR15
      - A pull-up of ``bulkgen`` sourced from S cannot be driven by the error amplifier and robs the tail.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed against the specification before design work began, and a 
      - A 10 us power-up from 0 V left the second stage's load gate 0.12 V below VBP, so the supply current was 14.1 uA at tt for about 0.3 s (powerup bench on the first cut).
      - high
      - ``settle`` ties PG to VBP until the closed loop has put O1 back at its operating point, the last of its three releases.
-     - row ``powerup_supply``: 6.12 uA at tt after settling, and ``dip_supply``.
+     - row ``powerup_supply``: 6.18 uA at tt after settling, and ``dip_supply``.
    * - R4
      - A differential input present at power-up leaves a differential charge on VGP and VGN that acts as an OTA offset, a triangle of up to 142 mV peak to peak at OUT.
      - high

@@ -26,22 +26,22 @@ The testbenches drive INP and INN through 1 kOhm each, VCM through 10 kOhm, and 
 
 ## Electrical characteristics
 
-Worst case over the three corners and both FBB settings, from the sign-off run of the first cut, before `settle` and the present output stage of `bulkgen` were added. The run of the present design is the table in the README, where the static benches (noise, phase margin, headroom, the model) print no valid figure yet.
+Worst case over the three corners and both FBB settings, from the sign-off run of the present design on 2026-12-24 (`signoff run signoff/ccia.toml`, schematic, the run of the README's table). The supply current at ss_cold and ff_hot is from the amplify bench of the same run, and the row judges tt only.
 
 | Parameter | Limit | Worst | Typical (tt) | Unit |
 |---|---|---|---|---|
-| closed-loop gain, chopping | 39.5 to 40.5 | 39.980 (ss_cold) | 39.989 | dB |
-| gain at 1 kHz relative to DC | at least -3 | -1.01 (ss_cold) | -0.58 | dB |
-| input noise, 100 Hz to 1 kHz (estimate) | at most 90 | 63.7 (ff_hot, FBB = 1) | 61.4 (FBB = 1), 59.3 (FBB = 0) | nV/rtHz |
-| residual input offset, ten mismatch samples at tt | ±100 | -34.5 | -34.5 to +2.8 | uV |
-| OTA phase margin in unity feedback, choppers static | at least 55 | 100.1 (ff_hot) | 102 | degrees |
-| supply current | at most 8 (tt) | 8.06 (ff_hot) | 5.67 | uA |
-| reference start-up from 0 V, 10 us ramp | at most 200 | 7.3 (ss_cold) | 6.3 | us |
-| junction current at 85 C, FBB = 1, share of supply current | at most 10 | 0.113 | 0.109 | % |
-| S - WELL, FBB = 1 | 0.25 to 0.35 | 0.291 to 0.308 | 0.298 | V |
-| S - WELL, FBB = 0 | ±0.01 | 0.4e-6 | 0.4e-6 | V |
-| largest S - WELL during start-up | at most 0.40 | 0.322 (ss_cold) | 0.299 | V |
-| error of an ADC sample after 100 us of acquisition, input-referred | ±10 | 2.0 (ss_cold) | 0.4 | uV |
+| closed-loop gain, chopping | 39.5 to 40.5 | 39.982 (ss_cold) | 39.991 | dB |
+| gain at 1 kHz relative to DC | at least -3 | -0.97 (ss_cold) | -0.55 | dB |
+| input noise, 100 Hz to 1 kHz (estimate from .noise) | at most 90 | 62.2 (ff_hot, FBB = 1) | 60.1 (FBB = 1), 58.1 (FBB = 0) | nV/rtHz |
+| residual input offset, ten mismatch samples at tt | ±100 | -30.5 | -30.5 to +1.0 | uV |
+| OTA phase margin in unity feedback, choppers static | at least 55 | 99.4 (ff_hot) | 102.1 | degrees |
+| supply current | at most 8 (tt) | 8.61 (ff_hot), 4.13 (ss_cold) | 6.06 | uA |
+| reference start-up from 0 V, 10 us ramp | at most 200 | 19.1 (ss_cold) | 7.9 | us |
+| junction current at 85 C, FBB = 1, share of supply current | at most 10 | 0.115 | 0.106 | % |
+| S - WELL, FBB = 1 | 0.25 to 0.35 | 0.291 to 0.315 | 0.302 | V |
+| S - WELL, FBB = 0 | ±0.01 | 0.2e-6 | 0.2e-6 | V |
+| largest S - WELL during start-up, 10 us ramp | at most 0.40 | 0.375 (tt) | 0.375 | V |
+| error of an ADC sample after 100 us of acquisition, input-referred | ±10 | 1.8 (ss_cold) | 0.3 | uV |
 
 The residual offset with mismatch is run at tt only, as the row asks. Without mismatch the whole amplifier's chopped offset is -15.7 uV at tt, -4.7 uV at ss_cold and -31.9 uV at ff_hot with FBB = 1 (model bench, `offset_transistor_uv`, schematic), and the model predicts -8.1 uV, -3.6 uV and -13.7 uV from the static offset alone. The rest depends on the chopping frequency and the dead time. The systematic part comes from the unchopped cascodes, whose drains sit at O1 on one side and at the mirror's gate on the other. The noise is estimated from `.noise` on the static signal path (choppers held in one phase), with the sources ahead of the current choppers folded around the odd harmonics of 20 kHz up to the ninth and the others kept at baseband, because ngspice has no periodic noise analysis. At tt with FBB = 1 the estimate splits into 38 nV/rtHz from the input pair and 46 nV/rtHz from the NMOS sinks at 100 Hz (noise bench). The Python model's own estimate at tt with FBB = 1 is 61.4 nV/rtHz (model bench, `noise_model_nv`).
 
@@ -90,8 +90,22 @@ Each figure is the lower of the two settings. The PSRR is weak and falls by abou
 
 ## Start-up and recovery
 
-The reference starts from 0 V within 7.3 us of a 10 us supply ramp at every corner (startup bench). The input gates and the second stage's load gate are held only by pseudo-resistors, so the block `settle` puts them in a known state after every start. A supply detector (1.40 V to 1.48 V on a rising and 1.35 V to 1.39 V on a falling supply at 1 V/ms over the three corners, block_settle bench) resets a timer. Until it runs out, VGP and VGN are tied to VCM, the load gate to VBP, CP and CN are held at the inputs' mean, and OUT is opened from the feedback capacitors. The gates are released 3.0 ms to 4.3 ms after the detector trips, the input and feedback paths 0.25 ms to 1.3 ms later, and the load gate last. The output is valid about 7 ms after the supply passes 1.5 V, and after every dip below 1.35 V the same sequence runs again. The detector has no hysteresis, so a supply that dwells near 1.4 V keeps the amplifier settling.
+The reference starts from 0 V within 19 us of a 10 us supply ramp at every corner (startup bench), and within 8.5 us when it runs alone (block_reference bench). The input gates and the second stage's load gate are held only by pseudo-resistors, so the block `settle` puts them in a known state after every start. Its supply detector resets a timer:
 
-After a 10 us ramp or a dip to 1.3 V, with 2 mV of input present throughout, the supply current is 6.1 uA at tt and OUT's peak-to-peak excursion is at most 10.3 mV at every corner (powerup bench, rows `powerup_supply`, `powerup_ripple`, `dip_supply`, `dip_ripple`). The first cut without `settle` drew 14.1 uA at tt after the same start. The supply must complete its rise within the timer's run after the detector trips, which covers a 10 ms ramp from 0 V at every corner (`make powerup-long`, doc/powerup-long.md).
+- it trips at 1.43 V to 1.56 V on a rising supply and at 1.34 V to 1.42 V on a falling one, at 1 V/ms over the three corners;
+- it has 25 mV to 33 mV of hysteresis on slow ramps;
+- it draws 0.24 uA at ss_cold to 0.44 uA at ff_hot (block_settle bench).
+
+Until the timer runs out, VGP and VGN are tied to VCM and the load gate to VBP, CP and CN are held at the inputs' mean, and OUT is opened from the feedback capacitors. The gates are released 3.0 ms to 4.3 ms after the detector trips, the input and feedback paths 0.33 ms to 1.7 ms later, and the load gate last. After a 10 us ramp from 0 V the load gate is released, and the output is valid, 3.5 ms to 7.5 ms after the start (powerup bench). After every dip below the falling trip the same sequence runs again.
+
+After a 10 us ramp or a dip to 1.3 V, with 2 mV of input present throughout (powerup bench, rows `powerup_supply`, `powerup_ripple`, `powerup_bias`, `dip_supply`, `dip_ripple` and `dip_bias`):
+
+- the supply current is 6.18 uA at tt;
+- OUT's peak-to-peak excursion is at most 13.1 mV at every corner and setting;
+- S - WELL stays at or below 0.376 V.
+
+The first cut without `settle` drew 14.1 uA at tt after the same start.
+
+On a 10 ms ramp from 0 V (`make powerup-long`, doc/powerup-long.md) the supply current, ripple and release times are those of the short ramp. With FBB = 1 at ss_cold, however, S - WELL reaches 0.419 V while the supply passes about 1.0 V, above the 0.40 V of the project's rows. This is open in `signoff/pending`, and a supply that ramps that slowly should start with FBB = 0.
 
 The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The gates' recovery from a railed start takes a time constant of 0.25 s at tt and 1 ms at ff_hot (`signoff sim sweeps/recovery.toml recovery_gates`, schematic, FBB = 1, the tt run made on the first cut and the ff_hot run with `settle` in the top, before the present `bulkgen`). The recorded recovery runs at ss_cold and the largest common-mode step after which the amplifier recovers at once are not done yet (`signoff/pending`).
