@@ -61,12 +61,12 @@ The plan was reviewed against the specification before design work began, and a 
      - Chopped runs started from a railed OUT stored about 9 mV of error on the gates for the pseudo-resistors' 0.2 s.
      - medium
      - Every chopped bench starts balanced (see R1).
-     - amplify, bandwidth, offset and junction benches. The recorded long recovery run is pending.
+     - amplify, bandwidth, offset and junction benches, and the recorded recovery runs (``make recovery``, doc/recovery.md): time constants of 0.25 s at tt, 6 min at ss_cold and 1 ms at ff_hot.
    * - DR11
      - A step of the input common mode reaches the gates through Cin, and the pseudo-resistors take seconds to bring them back.
      - medium
      - The pin table claims a steady common mode only. The largest step after which the amplifier recovers at once goes into the datasheet.
-     - pending: the recorded common-mode step run, and with it the datasheet's largest step.
+     - the recorded common-mode step runs (``make recovery``, doc/recovery.md): every row holds after a step of up to +123 mV or -392 mV, confirmed by chopped runs. The datasheet gives the limit.
    * - R1
      - A 1e12 H start fixture from OUT to the inverting gate nulls the OTA's offset for the whole run, so the offset row passes even with dead choppers.
      - high

@@ -13,7 +13,7 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. The run took 19 minutes on 8 cores, with one other two-job run beside it. Every transistor figure is from the schematic, since no block is drawn yet. Rows labelled "(extracted core)" are the specification's names for rows that it judges on the extracted core, and they too are schematic figures here. The noise figures are estimates from `.noise` on the static signal path. That run ended SIGNOFF OPEN: every row was met, and the one planted fault that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`. So the state is not signed off. Also open in `signoff/pending`: the drawn core, the datasheet's two curves, the recorded recovery runs, and the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, `make powerup-long`).
+The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. The run took 19 minutes on 8 cores, with one other two-job run beside it. Every transistor figure is from the schematic, since no block is drawn yet. Rows labelled "(extracted core)" are the specification's names for rows that it judges on the extracted core, and they too are schematic figures here. The noise figures are estimates from `.noise` on the static signal path. That run ended SIGNOFF OPEN: every row was met, and the one planted fault that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`. So the state is not signed off. Also open in `signoff/pending`: the drawn core, and the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, `make powerup-long`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

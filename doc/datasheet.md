@@ -108,4 +108,19 @@ The first cut without `settle` drew 14.1 uA at tt after the same start.
 
 On a 10 ms ramp from 0 V (`make powerup-long`, doc/powerup-long.md) the supply current, ripple and release times are those of the short ramp. With FBB = 1 at ss_cold, however, S - WELL reaches 0.419 V while the supply passes about 1.0 V, above the 0.40 V of the project's rows. This is open in `signoff/pending`, and a supply that ramps that slowly should start with FBB = 0.
 
-The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The gates' recovery from a railed start takes a time constant of 0.25 s at tt and 1 ms at ff_hot (`signoff sim sweeps/recovery.toml recovery_gates`, schematic, FBB = 1, the tt run made on the first cut and the ff_hot run with `settle` in the top, before the present `bulkgen`). The recorded recovery runs at ss_cold and the largest common-mode step after which the amplifier recovers at once are not done yet (`signoff/pending`).
+The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The recorded recovery runs (`make recovery`, doc/recovery.md, schematic, made on the present design) give these figures:
+
+- After a railed start, the gates' error decays with a time constant of 0.25 s at tt, 6 min at ss_cold and 1 ms at ff_hot (recovery_gates). It falls under 10 uV at the input after 1.7 s, 42 min and 6.8 ms. A chopped run over the first 12 ms agrees within 3 % where it can be read (recovery_railed).
+- A step of the input common mode moves both gates by about 0.99 of the step, and they return to VCM over the same time constants. Every headroom and well-bias row still holds after a step of up to +123 mV or -392 mV over tt and ss_cold and both settings, and each limit was confirmed by a chopped run (recovery_cm, recovery_cmstep). The gain stays within the specification up to +321 mV and -605 mV.
+
+A larger step, or a railed start, leaves the amplifier out of its rows until the pseudo-resistors bring the gates back.
+
+## Curves
+
+![Chopped gain against frequency at tt, FBB = 1, schematic](curve_gain.png)
+
+Chopped gain against frequency at tt with FBB = 1: -0.55 dB at 1 kHz and -6.4 dB at 5 kHz relative to the DC gain of 39.992 dB (curve_gain, `make recovery`, schematic).
+
+![S - WELL against temperature at tt devices and 1.8 V, schematic](curve_bias.png)
+
+S - WELL against temperature at tt devices and 1.8 V: 0.316 V at -20 C to 0.287 V at 85 C with FBB = 1, and 0 V with FBB = 0 (curve_bias operating points, checked by chopped amplify runs at -20 C and 85 C, `make recovery`, schematic).
