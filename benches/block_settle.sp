@@ -64,7 +64,8 @@ meas tran idle avg i(vsettle) from=13.5m to=14m
 let idle_na = -1e9*idle
 echo "idle_na = $&idle_na"
 
-* hysteresis on a slow fall to 1.3 V and rise back, 0.05 V/ms to 0.11 V/ms, where the filter's lag is a few mV
+* hysteresis on a slow fall to 1.3 V and rise back, 0.05 V/ms to 0.11 V/ms, a tenth to a twentieth of the
+* 1 V/ms triangle's rate, so the filter's lag is a small part of the figure (not measured apart)
 meas tran slow_down find v(vdd) when good=0 fall=1 from=20m to=26m
 meas tran slow_up find v(vdd) when good=0 rise=1 from=26m to=32m
 let hysteresis_mv = 1e3*(slow_up - slow_down)

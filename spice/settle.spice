@@ -67,7 +67,8 @@ xgp VGP TIEB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 p
 xgn VGN TIEB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * load gate tie to VBP, released once the closed loop has put O1 back at its operating point
-* Likewise one low-threshold pfet with its well on VBP.
+* Likewise one low-threshold pfet with its well on VBP. Its gate drive is VBP itself, 0.55 V at
+* ss_cold, so it is weak there, but it only has to hold PG against O1's slow moves while settling.
 xpg PG LOADB VBP VBP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * input join: the other two paths of chop_in, so that all four conduct in either phase
