@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AMPLIFY_RUN := build/signoff/ccia.sim.amplify/spec/amplify/tt_fbb_1
 
-.PHONY: check test signoff amplify plots crossings powerup-long recovery deps clean
+.PHONY: check test signoff layout amplify plots crossings powerup-long recovery deps clean
 
 check: test signoff
 
@@ -17,8 +17,21 @@ build/deps.stamp: requirements.txt
 test: deps
 	$(PYTHON) -m pytest tests
 
+# the drawn cells, each from its Magic script; the .mag files stay out of git
+DRAWN := chop_in inpair bulkmux
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=layout/%.mag)
+
+# magic exits 0 after a script error, so the log is searched
+layout/%.mag: layout/%.tcl
+	mkdir -p build
+	rm -f $@
+	cd layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > ../build/layout_$*.log 2>&1 < /dev/null
+	! grep -E -i '^error|error parsing' build/layout_$*.log
+	test -s $@
+
 # every configuration, whole; the last line of each is its verdict
-signoff: deps
+signoff: deps layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the whole amplifier chopping at typical, both FBB settings; the plot is FBB = 1

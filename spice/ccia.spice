@@ -29,5 +29,4 @@ cw_xn XN VSS 10f
 cw_o1 O1 VSS 15f
 cw_out OUT VSS 40f
 cw_vcm VCM VSS 30f
-cw_well WELL VSS 100f
 .ends ccia
