@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AMPLIFY_RUN := build/signoff/ccia.sim.amplify/spec/amplify/tt_fbb_1
 
-.PHONY: check test signoff layout amplify plots crossings powerup-long recovery deps clean
+.PHONY: check test signoff layout views amplify plots crossings powerup-long recovery deps clean
 
 check: test signoff
 
@@ -29,6 +29,12 @@ layout/%.mag: layout/%.tcl
 	cd layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > ../build/layout_$*.log 2>&1 < /dev/null
 	! grep -E -i '^error|error parsing' build/layout_$*.log
 	test -s $@
+
+# pictures of the drawn cells in doc/, from the GDS that signoff extract writes
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+views: layout
+	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) tools/plot_layout.py build/extracted/$$cell.gds doc/layout_$$cell.png --width 600 || exit 1; done
 
 # every configuration, whole; the last line of each is its verdict
 signoff: deps layout

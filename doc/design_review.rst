@@ -31,7 +31,7 @@ The plan was reviewed against the specification before design work began, and a 
      - Nothing showed that FBB = 1 forward biases the well, so a dead FBB pin passed every row.
      - high
      - amplify, junction and startup print S - WELL. Rows of this project hold it at 0.25 V to 0.35 V with FBB = 1, within 10 mV with FBB = 0, and at most 0.40 V during start-up. The junction figure is refused when S - WELL is under 0.2 V.
-     - rows ``bias_forward``, ``bias_zero``, ``bias_startup``, and the planted fault with the bulkmux select inverted, which fails ``bias_forward``.
+     - rows ``bias_forward``, ``bias_zero``, ``bias_startup``, and the planted fault with the bulkmux select inverted (the two pass rows' sources exchanged in the schematic and in the drawn cell), which fails ``bias_forward``.
    * - DR5
      - A gm1 of 15 uS at 0.5 uA a side is beyond the kit's slope factor, so noise and bandwidth were optimistic.
      - high
@@ -45,8 +45,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - DR7
      - The drawn core was never checked for DRC, LVS or extraction.
      - high
-     - ``signoff/core.toml`` of kind analog for ``chop_in``, ``inpair`` and ``bulkmux``.
-     - pending: the core is not drawn yet.
+     - ``chop_in``, ``inpair`` and ``bulkmux`` are drawn by the Magic scripts in ``layout/``, built by ``make layout`` ahead of the sign-off, and ``signoff/core.toml`` of kind analog runs DRC (KLayout and Magic), extraction and LVS on each and one row on each cell alone at every corner. ``signoff/ccia.toml`` simulates the whole amplifier on their extracted netlists.
+     - ``signoff/core.toml``: rows ``chop_in_ron``, ``inpair_gm``, ``bulkmux_forward`` and ``bulkmux_zero``, and the planted layout fault ``well_tap_to_s`` (a via from the S track to the pair's n-tap ring), which fails LVS of ``inpair`` with S and WELL shorted.
    * - DR8
      - The two-unit Cfb fault could not move the model's agreement with the transistors.
      - medium
@@ -100,8 +100,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - DR16
      - ``inpair`` had no VSS port for the substrate ring, so LVS pin matching would fail and the well-tap fault had no net to strap to.
      - medium
-     - ``inpair`` and its instance have a VSS port, the ring's net in the drawn cell.
-     - pending: LVS of the drawn ``inpair`` (``signoff/pending``, ``core``).
+     - ``inpair`` and its instance have a VSS port, the net of the p-tap ring around the pair's well in the drawn cell, and all 14 devices are drawn (eight pair fingers ABBA BAAB, four cascodes, two end dummies).
+     - LVS of ``inpair`` in ``signoff/core.toml``, and the fault ``well_tap_to_s``, which strapped the well tap to S and failed it.
    * - R3
      - A 10 us power-up from 0 V left the second stage's load gate 0.12 V below VBP, so the supply current was 14.1 uA at tt for about 0.3 s (powerup bench on the first cut).
      - high
