@@ -96,7 +96,7 @@ The plan was reviewed against the specification before design work began, and a 
      - A pull-up of ``bulkgen`` sourced from S cannot be driven by the error amplifier and robs the tail.
      - high
      - The pull-up is a low-threshold pfet sourced from S in a well of its own, so its current follows S, and its gate is driven by a pfet copy of the error amplifier's feedback branch against two reference sink units, which swings to either rail. The Miller capacitor sits across the pull-up alone, with 0.6 pF from S to its gate, so a lift of GEN turns the pull-up further on. A narrow pfet on the reference's bottom node pulls the gate down without reference current, which keeps GEN at S (block_bulk, ``bias_off_v`` within 36 uV). The pull-up's 0.19 uA from S is returned by a ninth tail finger.
-     - steps bench (+0.3 V and -0.3 V common-mode steps, 10 us edges): S - WELL peaks at 0.312 V, 0.376 V and 0.298 V at tt, ss_cold and ff_hot against 0.473 V, 0.483 V and 0.420 V before, row ``bias_steps``; bulkloop bench, 74 to 80 degrees, row ``bulk_margin``.
+     - steps bench (+0.3 V and -0.3 V common-mode steps, 10 us edges): S - WELL peaks at 0.312 V, 0.376 V and 0.298 V at tt, ss_cold and ff_hot against 0.473 V, 0.483 V and 0.420 V before, row ``bias_steps``; bulkloop bench, 74 to 80 degrees on the schematic and 75 to 92 degrees with the drawn core extracted, row ``bulk_margin``.
    * - DR16
      - ``inpair`` had no VSS port for the substrate ring, so LVS pin matching would fail and the well-tap fault had no net to strap to.
      - medium

@@ -13,7 +13,7 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026-12-24 at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. The run took 21 minutes on 8 cores (spec 575 s, faults 670 s). In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other ten blocks from their schematics. signoff writes "on the schematic" beside every row because those ten blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met. The run's faults stage failed on the bulk mux's planted select fault, whose patch then touched only the schematic of a cell that the run simulates from its layout, and the patch now changes the drawn cell too. The one planted fault that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`. So the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic, `make powerup-long`).
+The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other ten blocks from their schematics. signoff writes "on the schematic" beside every row because those ten blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and seven of the eight planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic, `make powerup-long`). The whole of `.ci/run` took 19 minutes on 8 cores (spec 512 s, faults 606 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The table below is the spec table of one `signoff run signoff/ccia.toml` on 2026
 | S - WELL without forward bias, chopping | at least -0.01, at most 0.01 | -2.1876e-07 | V | tt fbb=0 | -2.1876e-07 | -9.75e-08 | met on the schematic |
 | largest forward bias of the pair's well during start-up | at most 0.4 | 0.3825 | V | tt fbb=1 | 0.027952 | 0.3825 | met on the schematic |
 | largest forward bias of the pair's well during common-mode steps of +0.3 V and -0.3 V, chopping | at most 0.4 | 0.37544 | V | ss_cold fbb=1 | 0.00094152 | 0.37544 | met on the schematic |
-| phase margin of the bulk-bias loop through bulkmux and the well, choppers static | at least 55 | 74.99 | deg | tt fbb=1 | 74.99 | 92.316 | met on the schematic |
+| phase margin of the bulk-bias loop through bulkmux and the well, choppers static | at least 55 | 74.884 | deg | tt fbb=1 | 74.884 | 92.223 | met on the schematic |
 | folding nodes over the sinks' saturation voltage, so the unchopped cascodes stay out | at least 100 | 121.72 | mV | ss_cold fbb=0 | 121.72 | 169.66 | met on the schematic |
 | tail saturation voltage | at most 100 | 75.215 | mV | ff_hot fbb=0 | 50.272 | 75.215 | met on the schematic |
 | tail over its saturation voltage | at least 50 | 119.76 | mV | ss_cold fbb=0 | 119.76 | 704.57 | met on the schematic |
