@@ -43,24 +43,24 @@ let bias = v(S)-v(WELL)
 let idd = i(vddgen)*1e6
 let isgen = i(vsgen)*1e9
 let junction = -i(vwellpair)*1e9
-if v(FBB) > v(VDD)/2
-  let overdrive = abs(@m.xmux.xtogen1.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xmux.xtogen1.msky130_fd_pr__pfet_01v8_lvt[vth])
-else
-  let overdrive = abs(@m.xmux.xtos1.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xmux.xtos1.msky130_fd_pr__pfet_01v8_lvt[vth])
-end
 echo "bias_v = $&bias"
 echo "idd_bulkgen_ua = $&idd"
 echo "is_bulkgen_na = $&isgen"
 echo "junction_na = $&junction"
 echo "ib_v = $&v(IB)"
-echo "overdrive_v = $&overdrive"
 set bias_nominal = $&bias
 
-* junction load
+* junction load, and its drop across the passes that conduct, read on bulkmux's ports
 alter vloadon dc = 1
 op
 let load = abs(v(S)-v(WELL)-$bias_nominal)*1e3
 echo "load_mv = $&load"
+if v(FBB) > v(VDD)/2
+  let pass_drop = abs(v(WELL) - v(GEN))*1e3
+else
+  let pass_drop = abs(v(WELL) - v(S))*1e3
+end
+echo "pass_drop_mv = $&pass_drop"
 alter vloadon dc = 0
 
 * no reference current
