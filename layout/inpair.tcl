@@ -98,14 +98,15 @@ set x 0.0
 foreach name $pairrow {
     device $name $x $pairy top
     set low [expr {$pairy - 7.18}]
-    set first [string index $name 1]
-    if {$first eq "d"} {
+    set side [string index $name 1]
+    if {$side eq "d"} {
+        # dummy gate strapped to its left strip, which is S
         rect metal1 [expr {$x - 1.26}] [expr {$pairy + 6.7}] [expr {$x - 0.85}] [expr {$pairy + 7.255}]
         stub [expr {$x - $strip}] $low $source
         stub [expr {$x + $strip}] $low $source
     } else {
         stub [expr {$x - $strip}] $low $source
-        if {$first eq "a"} {
+        if {$side eq "a"} {
             stub [expr {$x + $strip}] $low $midp
             stub $x [expr {$pairy + 7.0}] $gatep
         } else {
