@@ -58,12 +58,13 @@ crossings:
 
 # the power-up on a 10 ms supply ramp at every corner, outside CI; the record is doc/powerup-long.md
 LONG_RUN := build/powerup_long
-powerup-long: deps
+powerup-long: deps layout
 	mkdir -p build
 	$(SIGNOFF) sim signoff/ccia.toml powerup --corner tt,ss_cold,ff_hot --at ramp=10m --at dip=0 --at fbb=0,1 -j 2 --out $(LONG_RUN) > $(LONG_RUN).log 2>&1 || true
+	$(SIGNOFF) sim signoff/ccia.toml startup --corner tt,ss_cold,ff_hot --at ramp=10m --at fbb=0,1 -j 2 --out $(LONG_RUN)_startup > $(LONG_RUN)_startup.log 2>&1 || true
 	{ echo "# Power-up on a 10 ms supply ramp"; echo; \
-	  echo "Written by \`make powerup-long\` from the powerup bench on the schematic (\`signoff sim signoff/ccia.toml powerup --at ramp=10m --at dip=0\`), every line as the run printed it. A run that printed no figures is a failure of this record."; echo; \
-	  grep -E '^powerup ' $(LONG_RUN).log | sed 's/^/    /'; } > doc/powerup-long.md
+	  echo "Written by \`make powerup-long\` from the powerup and startup benches with the drawn core extracted and the other blocks schematic (\`signoff sim signoff/ccia.toml powerup --at ramp=10m --at dip=0\` and \`signoff sim signoff/ccia.toml startup --at ramp=10m\`), every line as the runs printed it. A run that printed no figures is a failure of this record."; echo; \
+	  grep -E '^(powerup|startup) ' $(LONG_RUN).log $(LONG_RUN)_startup.log | sed 's/^[^:]*://; s/^/    /'; } > doc/powerup-long.md
 
 # recovery from a railed start and after common-mode steps, and the datasheet's two curves, outside CI
 recovery: deps
