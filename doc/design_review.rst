@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work began, and a 
      - A 0.3 V common-mode step or the first clock edge after a slow ramp took S - WELL to 0.42 V to 0.48 V, because the boot capacitor's lift of GEN turned bulkgen's pull-up off.
      - high
      - See DR15.
-     - rows ``bias_steps``, ``bias_startup``, ``powerup_bias`` and ``dip_bias`` on the 10 us ramp. On a 10 ms ramp at ss_cold the well still reaches 0.419 V, pending after three recorded attempts (doc/notes/forward-bias-overshoot.md).
+     - rows ``bias_steps``, ``bias_startup``, ``powerup_bias`` and ``dip_bias`` on the 10 us ramp. On a 10 ms ramp at ss_cold the well still reaches 0.419 V (schematic, and the extracted core with the pair's diffusions given one to a device), pending after three recorded attempts (doc/notes/forward-bias-overshoot.md).
    * - R6
      - The stability of bulkgen's loop, closed through bulkmux and the pair's well, was not shown.
      - medium

@@ -13,7 +13,7 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other ten blocks from their schematics. signoff writes "on the schematic" beside every row because those ten blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and seven of the eight planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic, `make powerup-long`). The whole of `.ci/run` took 19 minutes on 8 cores (spec 512 s, faults 606 s).
+The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone on 2026-12-24, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other ten blocks from their schematics. signoff writes "on the schematic" beside every row because those ten blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and seven of the eight planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V). `make powerup-long` reads 0.386 V on the extracted core, but only because the extraction gives the whole S diffusion of the pair to one device, and with the drawn areas one to a device the figure is 0.419 V again. The whole of `.ci/run` took 19 minutes on 8 cores (spec 512 s, faults 606 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

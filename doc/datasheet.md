@@ -106,7 +106,7 @@ After a 10 us ramp or a dip to 1.3 V, with 2 mV of input present throughout (pow
 
 The first cut without `settle` drew 14.1 uA at tt after the same start.
 
-On a 10 ms ramp from 0 V (`make powerup-long`, doc/powerup-long.md) the supply current, ripple and release times are those of the short ramp. With FBB = 1 at ss_cold, however, S - WELL reaches 0.419 V while the supply passes about 1.0 V, above the 0.40 V of the project's rows. This is open in `signoff/pending`, and a supply that ramps that slowly should start with FBB = 0.
+On a 10 ms ramp from 0 V (`make powerup-long`, doc/powerup-long.md) the supply current, ripple and release times are those of the short ramp. With FBB = 1 at ss_cold, however, S - WELL reaches 0.419 V while the supply passes about 1.0 V, above the 0.40 V of the project's rows (schematic, and the extracted core with the pair's diffusions given one to a device). The extracted core as Magic writes it reads 0.386 V, because it gives the whole S diffusion to one device and so overstates the junction that holds the well up. This is open in `signoff/pending`, and a supply that ramps that slowly should start with FBB = 0.
 
 The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench, schematic), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The recorded recovery runs (`make recovery`, doc/recovery.md, schematic, made on the present design) give these figures:
 

@@ -21,3 +21,7 @@ The block row was first written at exactly mid-rail, where the switch reads 2.2 
 ## The bulkmux bench's level of S
 
 The first `core_bulkmux` held S at VDD - 0.6 V. At ss_cold that put GEN at 0.72 V, where the eight passes to GEN have almost no overdrive, and S - WELL read 0.259 V. In the operating point of the block_bulk bench (inpair, bulkgen and bulkmux, schematic, FBB = 1) S sits at 1.315 V at ss_cold, 0.3 V higher, and at 1.225 V at tt and 1.116 V at ff_hot. The bench now holds S at VDD/2 + 0.3 V, within 0.2 V of those levels at every corner and on the low side at ss_cold. The limits were not changed.
+
+## Junction areas in the extracted pair
+
+Magic writes the twelve S diffusions of `inpair` as one device with all of their area and perimeter (48.72 um2, 342.96 um) and eleven with none. The models count more junction current for that description than for the drawn one. A check of the twelve devices alone at 27 C, 0.3 V forward, reads 0.71 nA against 0.09 nA, and the junction row reads 0.30 % at 85 C against 0.115 % on the schematic. The row is met either way. The same description holds the well up on a 10 ms supply ramp and hides the 0.419 V of the open item powerup-long-bias, so that item is judged with the drawn areas given one to a device (doc/notes/forward-bias-overshoot.md).

@@ -58,3 +58,18 @@ None of the three was kept:
 - Holding the pull-up on hands the loop a start with the pull-up too strong, and its gate then slews up past the balance.
 
 A soft switch-over, with bulkmux's pass gates ramped over several hundred microseconds so that the well's charge reaches GEN below the sinks' current, is the next candidate.
+
+## The 10 ms ramp with the drawn core
+
+With `chop_in`, `inpair` and `bulkmux` simulated from their extracted netlists, the 10 ms ramp reads 0.386 V at ss_cold with FBB = 1 (`make powerup-long`, doc/powerup-long.md), under the 0.40 V. That is not a repair. Magic gives the area and perimeter of all twelve S diffusions in `inpair` to one device and none to the other eleven, and the models then count more junction current than the drawn diffusions carry (0.71 nA against 0.09 nA for the twelve devices at 27 C, 0.30 % against 0.115 % of the supply current in the junction row at 85 C). On the slow ramp that current holds the well up while GEN falls.
+
+Two runs in copies separate the causes (startup bench at ramp=10m, ss_cold, FBB = 1):
+
+| Netlist | S - WELL |
+| --- | --- |
+| schematic, well capacitance of the extraction added (218 fF to VSS) | 0.419 V |
+| schematic, that and the 252 fF of plate overlap from S to WELL | 0.419 V |
+| extracted `inpair` as Magic writes it, with the other drawn cells extracted | 0.386 V |
+| extracted `inpair` with the drawn areas given one to a device (4.06 um2 and 28.58 um on each side) | 0.419 V |
+
+The item therefore stays open at 0.419 V. The same per-device netlist holds the CI rows on the 10 us ramp: 0.377 V in the startup bench, 0.376 V in the steps bench and 0.383 V in the powerup bench, against 0.383 V, 0.375 V and 0.379 V with the netlist as extracted.
