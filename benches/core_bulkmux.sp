@@ -1,7 +1,8 @@
 bulkmux alone, S held and GEN behind the resistance of bulkgen's output
 .param above = 0.3
 
-* S at the pair's operating point, VDD/2 plus its source-gate voltage
+* S at VDD/2 + 0.3 V, under the pair's source-gate voltage above VDD/2, so the passes to GEN
+* see less overdrive than in the amplifier (about 0.2 V less at ss_cold)
 vdd VDD 0 {vdd}
 vs S 0 {vdd/2 + above}
 

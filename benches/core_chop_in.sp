@@ -1,4 +1,4 @@
-core_chop_in: on-resistance of the input chopper switches at mid-rail
+core_chop_in: on-resistance of the input chopper switches around mid-rail
 .csparam vmid={vdd/2}
 
 vdd vdd 0 {vdd}

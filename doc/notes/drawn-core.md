@@ -20,7 +20,7 @@ The block row was first written at exactly mid-rail, where the switch reads 2.2 
 
 ## The bulkmux bench's level of S
 
-The first `core_bulkmux` held S at VDD - 0.6 V. At ss_cold that put GEN at 0.72 V, where the eight passes to GEN have almost no overdrive, and S - WELL read 0.259 V. In the operating point of the block_bulk bench (inpair, bulkgen and bulkmux, schematic, FBB = 1) S sits at 1.315 V at ss_cold, 0.3 V higher, and at 1.225 V at tt and 1.116 V at ff_hot. The bench now holds S at VDD/2 + 0.3 V, within 0.2 V of those levels at every corner and on the low side at ss_cold. The limits were not changed.
+The first `core_bulkmux` held S at VDD - 0.6 V. At ss_cold that put GEN at 0.72 V, where the eight passes to GEN have almost no overdrive, and S - WELL read 0.259 V. In the operating point of the block_bulk bench (inpair, bulkgen and bulkmux, schematic, FBB = 1) S sits at 1.315 V at ss_cold, 0.3 V higher, and at 1.225 V at tt and 1.116 V at ff_hot. The bench now holds S at VDD/2 + 0.3 V, within 0.21 V of those levels at every corner and on the low side at ss_cold. The limits were not changed.
 
 ## Junction areas in the extracted pair
 
