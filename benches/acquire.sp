@@ -28,7 +28,7 @@ radcr outr adcr 1k
 xsnr adcr vdd csr 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xspr adcr 0 csr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcsr csr 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-.ic v(outr)={vdd/2} v(xref.o1)=0.55
+.ic v(outr)={vdd/2} v(xref.o1)=0.55 v(xref.zero)={vdd}
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ power-on settling alone: detector trips, release order and times, idle current
 vdd vdd 0 pwl(0 0 2m 2.0 4m 0 4.01m 0 4.02m {vdd} 14m {vdd} 14.01m 1.3 14.11m 1.3 14.12m {vdd} 20m {vdd} 26m 1.3 32m {vdd})
 vsettle vdds vdd 0
 xbias vdd 0 vbp vbn vbnc vbpc vfold ib betaref
-xdut vdds 0 vbp vcm vgp vgn pg out of fp fn inp inn cp cn settle
+xdut vdds 0 vbp vcm vgp vgn pg out of fp fn inp inn cp cn zero settle
 
 * neighbours: the system's VCM divider, the sensor, and the capacitors on each node
 rvcmtop vdd vcm 20k
@@ -17,6 +17,9 @@ xccn cn 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xcfp fp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcfn fn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 rout out vcm 100k
+xzero vi zero vr 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+rvi vi 0 1meg
+rvr vr 0 1meg
 
 * chop_in and chop_fb, one phase
 rcp inp cp 5k
@@ -26,7 +29,7 @@ rfn of fn 5k
 
 .control
 set num_threads=1
-save v(vdd) i(vsettle) v(xdut.good) v(xdut.tieb) v(xdut.hold) v(xdut.loadb)
+save v(vdd) i(vsettle) v(xdut.good) v(xdut.tieb) v(xdut.hold) v(xdut.loadb) v(zero)
 tran 0.2u 32m 0 2u uic
 
 * trips on the slow triangle, 1 V/ms
@@ -45,12 +48,16 @@ let loaded = 0.5*v(vdd) - v(xdut.loadb)
 meas tran tie_off when tie=0 fall=1 from=4.1m to=14m
 meas tran hold_off when held=0 fall=1 from=4.1m to=14m
 meas tran load_off when loaded=0 fall=1 from=4.1m to=14m
+let zeroed = v(zero) - 0.5*v(vdd)
+meas tran zero_off when zeroed=0 fall=1 from=4.1m to=14m
 let settle_ms = 1e3*(tie_off - 4.02m)
 let order_us = 1e6*(hold_off - tie_off)
 let load_us = 1e6*(load_off - hold_off)
 echo "settle_ms = $&settle_ms"
 echo "order_us = $&order_us"
 echo "load_us = $&load_us"
+let loop_after_load_us = 1e6*(zero_off - load_off)
+echo "loop_after_load_us = $&loop_after_load_us"
 
 * the dip to 1.3 V at 14 ms fires it again
 meas tran dip_on when tie=0 rise=1 from=14m to=14.2m

@@ -21,3 +21,6 @@ xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
 
 * settle idle: its detector and timer latch, and a failed operating point would leave them anywhere
 .ic v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
+
+* loop held at zero correction while the operating point is solved
+.ic v(xdut.zero)={vdd}

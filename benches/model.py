@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import ccia_model as model  # noqa: E402
@@ -21,10 +22,18 @@ SAMPLES = range(1, 11)
 BALANCE_V = 0.05
 LOW_PHASE_DEG = 5.0
 
+# the loop's decks: a triangle of 2.5 mV peak to peak, inside the transimpedance's linear range,
+# VI read at the same clock phase, and a start 3 mV off zero correction for the decay
+LOOP_SLOPE = 100.0
+LOOP_READ = (0.1e-3, 0.3e-3)
+DECAY_START_V = 3e-3
+DECAY_STOP = 1.5e-3
+DECAY_SPAN = (0.1e-3, 1.5e-3)
+
 # the chopped.inc clocks: an active phase ends 24.78 us into every half period
 PHASE_END = 24.78e-6
 LATE = 0.08e-6
-RIPPLE_SPAN = (0.5e-3, 1.0e-3)
+RIPPLE_SPAN = (0.05e-3, 0.3e-3)
 
 # ngspice prints these and carries on, so they are looked for in its output
 TROUBLE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix|no convergence",
@@ -125,6 +134,7 @@ xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * settle idle, as in settle_idle.inc
 .nodeset v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
 rfixtimer xdut.xsettle.t vdd 1k
+lfixrrl xdut.xrrl.vi xdut.xrrl.vr 1e12
 
 * unity loops with double injection: phase 1 closes on VGN, phase 2 on VGP
 * the open loop is 1e30 ohm, since 1e15 against the 30 Gohm pseudo-resistor still closes
@@ -140,7 +150,7 @@ iinjp 0 lpp dc 0 ac 0
 OTA_NODES = {
     "v_vcm": "vcm", "v_gate": "xdut.vgp", "v_s": "xdut.s", "v_xp": "xdut.xp", "v_xn": "xdut.xn",
     "v_well": "xdut.well", "v_o1": "xdut.o1", "v_vbp": "xdut.vbp", "v_vbn": "xdut.vbn",
-    "v_vbnc": "xdut.vbnc", "v_vbpc": "xdut.vbpc", "v_vfold": "xdut.vfold",
+    "v_vbnc": "xdut.vbnc", "v_vbpc": "xdut.vbpc", "v_vfold": "xdut.vfold", "v_vr": "xdut.xrrl.vr",
 }
 
 # the sweep starts far below the dominant pole and has a point on the chopping frequency
@@ -341,10 +351,73 @@ vsign sign 0 {vdd/2}
 .control
 set num_threads=1
 save v(out)
-tran 0.1u 1m 0 0.5u
+tran 0.1u 0.32m 0 0.5u
 linearize v(out)
 wrdata ripple.txt v(out)
 let points = length(v(out))
+echo "result points $&points"
+.endc
+.end
+"""
+
+# the loop alone: OUT a triangle of the given slope on the clocks of chopped.inc, the folding nodes held;
+# the integrator's state is the charge on cint, VI - VR, since VR follows VI for tens of microseconds
+LOOP_BLOCK = """
+vdd vdd 0 {{vdd}}
+vvcm vcm 0 {{v_vcm}}
+vxp xp 0 {{v_xp}}
+vxn xn 0 {{v_xn}}
+vvbp vbp 0 {{v_vbp}}
+vvbn vbn 0 {{v_vbn}}
+vzero zero 0 0
+vp1 p1 0 pulse({{vdd}} 0 24.78u 10n 10n 25.2u 50u)
+vp1b p1b 0 pulse(0 {{vdd}} 24.78u 10n 10n 25.2u 50u)
+vp2 p2 0 pulse(0 {{vdd}} 24.99u 10n 10n 24.78u 50u)
+vp2b p2b 0 pulse({{vdd}} 0 24.99u 10n 10n 24.78u 50u)
+vout out 0 pwl({points})
+xrrl vdd 0 out vcm xp xn p1 p1b p2 p2b vbp vbn zero rrl
+.ic v(xrrl.vi)={{v_vr}}
+
+.control
+set num_threads=1
+save v(xrrl.vi) v(xrrl.vr) i(vxp) i(vxn)
+tran 0.1u {stop:g} 0 0.2u
+let icor = i(vxp) - i(vxn)
+let held = v(xrrl.vi) - v(xrrl.vr)
+meas tran vi_first find held at={first:g}
+meas tran vi_last find held at={last:g}
+meas tran icor_first find icor at={first:g}
+meas tran icor_last find icor at={last:g}
+echo "result vi_first $&vi_first"
+echo "result vi_last $&vi_last"
+echo "result icor_first $&icor_first"
+echo "result icor_last $&icor_last"
+.endc
+.end
+"""
+
+LOOP_BLOCK_NAMES = ["vi_first", "vi_last", "icor_first", "icor_last"]
+
+# the whole amplifier started with VI off its zero: the correction, and with it the triangle, decays
+# with the loop's time constant
+DECAY = """
+.ic v(xdut.xrrl.vi)={start:.6f}
+
+* adc input, always tracking
+radc out adc 1k
+xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+vsigp sigp 0 {{vdd/2}}
+vsign sign 0 {{vdd/2}}
+
+.control
+set num_threads=1
+save v(xdut.xrrl.vi) v(xdut.xrrl.vr)
+tran 0.1u {stop:g} 0 0.5u
+linearize v(xdut.xrrl.vi) v(xdut.xrrl.vr)
+let held = v(xdut.xrrl.vi) - v(xdut.xrrl.vr)
+wrdata decay.txt held
+let points = length(held)
 echo "result points $&points"
 .endc
 .end
@@ -451,17 +524,101 @@ def transistors(env):
     return values, span / STEP_SPAN
 
 
-def triangle(time, out, fchop, span):
-    # OUT is read just before each active phase ends, which leaves out the glitches at the phase changes,
-    # and the mean step between neighbours leaves out a slow drift
+def phase_ends(time, fchop, span):
     half = 1 / (2 * fchop)
     first = math.ceil((span[0] - PHASE_END + LATE) / half)
     last = math.floor((span[1] - PHASE_END + LATE) / half)
-    if last - first < 2 or time[0] > span[0] or time[-1] < span[1] or np.any(np.diff(time) <= 0):
+    if last - first < 3 or time[0] > span[0] or time[-1] < span[1] or np.any(np.diff(time) <= 0):
         raise Failed("ripple: the waveform does not cover whole chopping periods")
-    instants = PHASE_END - LATE + half * np.arange(first, last + 1)
-    late = np.interp(instants, time, out)
-    return float(np.mean(np.abs(np.diff(late))))
+    return PHASE_END - LATE + half * np.arange(first, last + 1), first
+
+
+def triangle_points(slope, stop, fchop=CHOP_HZ, level=0.0):
+    # OUT ramps over each active phase, up in phase 1 and down in phase 2, and holds in the dead times
+    half = 1 / (2 * fchop)
+    active = PHASE_END
+    points = [(0.0, level)]
+    value = level
+    start = 0.0
+    direction = 1
+    while start < stop:
+        value += direction * slope * active
+        points += [(start + active, value), (start + half, value)]
+        start += half
+        direction = -direction
+    return points
+
+
+def decay_time_constant(time, value, fchop, span):
+    # the integrator's state read at the end of every phase and averaged over neighbours, so that its
+    # ripple at the clock drops out, fitted by a final value plus one exponential
+    instants, _ = phase_ends(time, fchop, span)
+    samples = np.interp(instants, time, value)
+    pairs = (samples[1:] + samples[:-1]) / 2
+    middles = (instants[1:] + instants[:-1]) / 2
+    if np.ptp(pairs) <= 0:
+        raise Failed("decay: the loop's state does not change")
+
+    def shape(t, final, start, tau):
+        return final + start * np.exp(-(t - middles[0]) / tau)
+
+    guess = (pairs[-1], pairs[0] - pairs[-1], (span[1] - span[0]) / 5)
+    try:
+        fitted, _ = curve_fit(shape, middles, pairs, p0=guess, maxfev=2000)
+    except (RuntimeError, ValueError) as error:
+        raise Failed(f"decay: no exponential fits the loop's state ({error})")
+    final, start, tau = fitted
+    residual = pairs - shape(middles, *fitted)
+    if not 0 < tau < span[1] - span[0] or abs(start) < 10 * np.std(residual):
+        raise Failed(f"decay: the fit gives no clear time constant (tau {tau * 1e6:.1f} us)")
+    return float(tau), float(start)
+
+
+def triangle(time, out, fchop, span):
+    # OUT is read just before each active phase ends, which leaves out the glitches at the phase changes.
+    # The ripple-reduction loop shrinks the triangle from t = 0, so the steps are fitted by a line in
+    # time and read at t = 0; each step is averaged with the next one to leave out a slow drift.
+    instants, _ = phase_ends(time, fchop, span)
+    steps = np.abs(np.diff(np.interp(instants, time, out)))
+    pairs = (steps[1:] + steps[:-1]) / 2
+    middles = instants[1:-1]
+    slope, intercept = np.polyfit(middles, pairs, 1)
+    return float(intercept)
+
+
+def loop_block(env, op, slope):
+    first, last = LOOP_READ
+    points = " ".join(f"{t:.9g} {v:.9g}" for t, v in triangle_points(slope, last + 25e-6, level=op["v_vcm"]))
+    text = ("CCIA model: ripple-reduction loop alone, OUT a triangle\n" + includes(env) + parameters(op)
+            + LOOP_BLOCK.format(points=points, stop=last + 5e-6, first=first, last=last))
+    return simulate(env["dir"], f"loop_{'up' if slope > 0 else 'down'}", text, LOOP_BLOCK_NAMES)
+
+
+def loop_parameters(env, op):
+    up = loop_block(env, op, LOOP_SLOPE)
+    down = loop_block(env, op, -LOOP_SLOPE)
+    span = LOOP_READ[1] - LOOP_READ[0]
+    drift_up = (up["vi_last"] - up["vi_first"]) / span
+    drift_down = (down["vi_last"] - down["vi_first"]) / span
+    gain = abs(drift_up - drift_down) / (2 * LOOP_SLOPE)
+    moved = up["vi_last"] - down["vi_last"]
+    if gain <= 0 or abs(moved) < 1e-4:
+        raise Failed("loop: VI - VR does not follow the triangle")
+    gc = abs((up["icor_last"] - down["icor_last"]) / moved)
+    return {"gain": gain, "gc": gc, "drift": (drift_up + drift_down) / 2}
+
+
+def loop_decay(env, op):
+    chopped = [line for line in env["chopped"].read_text().splitlines() if "xdut.zero" not in line]
+    text = ("CCIA model: whole amplifier started off zero correction\n" + includes(env)
+            + f".include {env['top']}\n" + "\n".join(chopped) + "\n"
+            + DECAY.format(start=op["v_vr"] + DECAY_START_V, stop=DECAY_STOP))
+    values = simulate(env["dir"], "decay", text, ["points"])
+    table = read_columns(Path(env["dir"]) / "decay.txt", "decay")
+    if table.shape[0] != int(values["points"]):
+        raise Failed(f"decay: {table.shape[0]} rows written for {int(values['points'])} points")
+    tau, _ = decay_time_constant(table[:, 0], table[:, 1], CHOP_HZ, DECAY_SPAN)
+    return tau
 
 
 def sample_figures(env):
@@ -510,6 +667,11 @@ def figures(env):
     white = model.thermal(2 * (SOURCE_OHM + ron_source), env["temp"])
     noise, _ = model.input_noise(freq, density, white, cin, cfb, cp, CHOP_HZ)
 
+    loop = loop_parameters(env, op)
+    cc = model.miller_capacitance(caps["gm1"], gbw)
+    tau_model = model.loop_time_constant(cc, loop["gc"], loop["gain"])
+    tau_transistor = loop_decay(env, op)
+
     midpoint = (measured["vpos"] + measured["vneg"] - measured["vcmpos"] - measured["vcmneg"]) / 2
     return {
         "cin_pf": cin * 1e12,
@@ -530,6 +692,13 @@ def figures(env):
         "offset_sigma_model_uv": model.input_offset(residual_sigma, cin, cfb, cp) * 1e6,
         "offset_transistor_uv": midpoint / gain_transistor * 1e6,
         "noise_model_nv": noise * 1e9,
+        "cc_pf": cc * 1e12,
+        "loop_gain": loop["gain"],
+        "loop_gc_us": loop["gc"] * 1e6,
+        "loop_floor_model_mv": model.loop_floor(loop["drift"], loop["gain"], CHOP_HZ, DEAD_TIME) * 1e3,
+        "loop_tau_model_us": tau_model * 1e6,
+        "loop_tau_transistor_us": tau_transistor * 1e6,
+        "loop_tau_ratio": tau_model / tau_transistor,
     }
 
 

@@ -20,7 +20,7 @@ SUM_TOLERANCE = 1e-6
 CHOPPED = (
     "rsp", "rsn", "rvcm",
     "xdut.xchopin.*", "xdut.xcaps.*", "xdut.xpseudo.*", "xdut.xpair.*", "xdut.xchopfb.*",
-    "xdut.xfold.xsink*", "xdut.xfold.xmir*", "xdut.xfold.xtail*",
+    "xdut.xfold.xsink*", "xdut.xfold.xmir*", "xdut.xfold.xtail*", "xdut.xrrl.*",
 )
 
 # blocks of the split; whatever matches none is "other"
@@ -32,6 +32,7 @@ SPLIT = (
     ("chopin", ("xdut.xchopin.*",)),
     ("source", ("rsp", "rsn", "rvcm")),
     ("stage2", ("xdut.xstage2.*",)),
+    ("rrl", ("xdut.xrrl.*",)),
 )
 
 # noise generators that ngspice lists under each device's total

@@ -1,4 +1,4 @@
-CCIA offset: residual input offset after chopping, inputs at the common mode, with mismatch
+CCIA offset: residual input offset after chopping and the triangle left by the loop, with mismatch
 .param mc_mm_switch=1
 .include chopped.inc
 .include ../spice/ccia.spice
@@ -13,18 +13,21 @@ vsign sign 0 {vdd/2}
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 0.1u 2m 0 0.5u
+tran 0.1u 3.5m 0 0.5u
 
-* twenty whole chopping periods after the loop has settled
+* twenty whole chopping periods once the loop has settled
 let outref = v(out) - v(vcm)
-meas tran vout avg outref from=1m to=2m
+meas tran vout avg outref from=2.5m to=3.5m
 let offset_uv = vout/100*1e6
 echo "offset_uv = $&offset_uv"
 
 * ripple over the last ten periods, glitches at the phase changes included
-meas tran outmax max v(out) from=1.5m to=2m
-meas tran outmin min v(out) from=1.5m to=2m
+meas tran outmax max v(out) from=3m to=3.5m
+meas tran outmin min v(out) from=3m to=3.5m
 let ripple_mv = (outmax - outmin)*1e3
 echo "ripple_mv = $&ripple_mv"
+
+linearize v(out)
+wrdata out.txt v(out)
 .endc
 .end

@@ -35,7 +35,7 @@ xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .include ../spice/ccia.spice
 
 * a running part before the dip: OUT held near its value and settle idle only while the operating point is solved
-.ic v(out)={dip*(vdd/2 + 0.2)} v(xdut.o1)={dip*0.55} v(xdut.xsettle.t)={dip*vdd} v(xdut.xsettle.y)=0
+.ic v(out)={dip*(vdd/2 + 0.2)} v(xdut.o1)={dip*0.55} v(xdut.xsettle.t)={dip*vdd} v(xdut.xsettle.y)=0 v(xdut.zero)={dip*vdd}
 
 .control
 set num_threads=1

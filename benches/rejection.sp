@@ -25,7 +25,7 @@ vphi2 phi2s 0 pulse(0 {vdd} 24.99u 10n 10n 24.78u 50u)
 rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
 xdut vdd 0 inp inn vcm out phi1 phi2 fbb ccia
-.ic v(out)={vdd/2} v(xdut.o1)=0.55
+.ic v(out)={vdd/2} v(xdut.o1)=0.55 v(xdut.zero)={vdd}
 .include ../spice/ccia.spice
 
 * adc input, always tracking

@@ -82,3 +82,24 @@ def input_noise(freq, ota_density, white_density, cin, cfb, cp, fchop, band=(100
     total = white_density + attenuation * folded(freq, ota_density, at, fchop)
     worst = int(np.argmax(total))
     return math.sqrt(total[worst]), at[worst]
+
+
+# ripple-reduction loop
+
+def miller_capacitance(gm1, gbw):
+    return gm1 / (2 * math.pi * gbw)
+
+
+def loop_time_constant(cc, gc, gain):
+    # gain is the integrator's rate over OUT's slope: the error current err moves OUT at err/cc,
+    # VI at gain err/cc and the correction at gc gain err/cc
+    return cc / (gc * gain)
+
+
+def loop_floor(drift, gain, fchop, dead_time):
+    # the loop settles where the demodulated slope cancels the integrator's own drift
+    return abs(drift) / gain * active_time(fchop, dead_time)
+
+
+def residual_triangle(raw, elapsed, tau, floor):
+    return floor + (raw - floor) * math.exp(-elapsed / tau)

@@ -15,7 +15,10 @@ xfold VDD VSS S XP XN AP AN YP YN ZP ZN O1 VBP VBN VBNC VBPC fold
 xstage2 VDD VSS O1 OUT VBP PG stage2
 
 * power-on settling
-xsettle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN settle
+xsettle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN ZERO settle
+
+* ripple-reduction loop
+xrrl VDD VSS OUT VCM XP XN P1 P1B P2 P2B VBP VBN ZERO rrl
 
 * bias and forward body bias
 xbetaref VDD VSS VBP VBN VBNC VBPC VFOLD IB betaref

@@ -14,7 +14,9 @@ xtail9 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 
 * sinks, 5 units (1.25 uA): pair current plus the 0.25 uA folded branch
 * unit fingers, since a wider finger has a lower threshold than the unit
 * each finger is two 1.6/20 in series with the parallel fingers sharing the middle node,
-* for 4x the unit's area at its W/L: the sinks are chopped, and their 1/f at 20 kHz still led the noise
+* for 4x the unit's area at its W/L
+* the sinks are chopped and lead the noise by their thermal noise, 46 nV/rtHz input-referred
+* at 20 kHz and 45 at 100 kHz at tt, against 12 and 6 nV/rtHz of 1/f
 xsinkp1 XP VBN SP VSS sky130_fd_pr__nfet_01v8 w=1.6 l=20 as=0.46 ad=0.46 ps=4.38 pd=4.38
 xsinkp2 XP VBN SP VSS sky130_fd_pr__nfet_01v8 w=1.6 l=20 as=0.46 ad=0.46 ps=4.38 pd=4.38
 xsinkp3 XP VBN SP VSS sky130_fd_pr__nfet_01v8 w=1.6 l=20 as=0.46 ad=0.46 ps=4.38 pd=4.38

@@ -1,4 +1,4 @@
-.subckt settle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN
+.subckt settle VDD VSS VBP VCM VGP VGN PG OUT OF FP FN INP INN CP CN ZERO
 
 * supply detector
 * The trip is two low-threshold Vgs plus I*R at the reference's PTAT current, so the
@@ -58,6 +58,10 @@ xloadp LA T VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 xloadn LA T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xloadbp LOADB LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xloadbn LOADB LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* loop reset, released from LOADB, so the integrator is let go last
+xzerop ZERO LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xzeron ZERO LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak, a few microseconds behind the load gate
 
 * gate ties to VCM
 * One low-threshold pfet each, its well on VCM: the gate-side junction then ties the gate to

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import ccia_model as model  # noqa: E402
 
 sys.path.insert(0, str(CASES))
-from triangle_wave import triangle_wave  # noqa: E402
+from triangle_wave import settling, triangle_wave  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model_bench", BENCH)
 bench = importlib.util.module_from_spec(spec)
@@ -77,7 +77,16 @@ def test_triangle_between_phase_ends(rising_first):
     assert bench.triangle(time, out, FCHOP, (0.5e-3, 1e-3)) == pytest.approx(0.02 * READ, rel=2e-3)
 
 
-@pytest.mark.parametrize("span", [(0.5e-3, 1.2e-3), (0.5e-3, 0.53e-3)])
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_triangle_read_at_the_start_of_a_linear_decay(rising_first):
+    time, out = triangle_wave(0.04, rising_first=rising_first)
+    shrink = 1 - time / 1e-3
+    shrunk = 0.9 + (out - 0.9 - time) * shrink
+    assert bench.triangle(time, shrunk, FCHOP, (0.05e-3, 0.3e-3)) == pytest.approx(0.04 * READ, rel=0.02)
+    assert bench.triangle(time, shrunk, FCHOP, (0.5e-3, 0.9e-3)) == pytest.approx(0.04 * READ, rel=0.05)
+
+
+@pytest.mark.parametrize("span", [(0.5e-3, 1.2e-3), (0.5e-3, 0.56e-3)])
 def test_triangle_refuses_a_short_wave(span):
     time, out = triangle_wave(0.04)
     with pytest.raises(bench.Failed):
@@ -245,3 +254,65 @@ def test_sample_fails_on_bad_runs(tmp_path, fake):
     assert code != 0
     assert figures == {}
     assert error.startswith("model: ")
+
+
+# ripple-reduction loop
+
+def test_miller_capacitance_from_gbw():
+    assert model.miller_capacitance(18e-6, 290e3) == pytest.approx(18e-6 / (2 * math.pi * 290e3))
+
+
+def test_loop_time_constant():
+    # 10 pF, 0.44 uS and a rate of 0.088 give 258 us; doubling the gain halves it
+    assert model.loop_time_constant(10e-12, 0.44e-6, 0.088) == pytest.approx(258.26e-6, rel=1e-4)
+    assert model.loop_time_constant(10e-12, 0.44e-6, 0.176) == pytest.approx(129.13e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("drift", [1.3, -1.3])
+def test_loop_floor_from_the_integrators_drift(drift):
+    assert model.loop_floor(drift, 0.088, FCHOP, 200e-9) == pytest.approx(1.3 / 0.088 * 24.8e-6)
+
+
+def test_residual_triangle_decays_to_its_floor():
+    assert model.residual_triangle(60e-3, 0.0, 250e-6, 0.5e-3) == pytest.approx(60e-3)
+    assert model.residual_triangle(60e-3, 250e-6, 250e-6, 0.5e-3) == pytest.approx(0.5e-3 + 59.5e-3 / math.e)
+    assert model.residual_triangle(60e-3, 10e-3, 250e-6, 0.5e-3) == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("slope", [100.0, -100.0])
+def test_loop_triangle_points(slope):
+    points = bench.triangle_points(slope, 0.1e-3, level=0.9)
+    times = [t for t, _ in points]
+    values = dict(points)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert values[24.78e-6] == pytest.approx(0.9 + slope * 24.78e-6)
+    assert values[25e-6] == pytest.approx(values[24.78e-6])
+    assert values[49.78e-6] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("tau", [150e-6, 300e-6])
+@pytest.mark.parametrize("start", [3e-3, -3e-3])
+def test_decay_time_constant(tau, start):
+    time, held = settling(tau, start)
+    found, amplitude = bench.decay_time_constant(time, held, FCHOP, (0.1e-3, 1.5e-3))
+    assert found == pytest.approx(tau, rel=0.02)
+    # the amplitude is read at the first pair of phase ends after 0.1 ms, 124.7 us and 149.7 us
+    assert amplitude == pytest.approx(start * math.exp(-137.2e-6 / tau), rel=0.02)
+
+
+def test_decay_ignores_the_ripple_at_the_clock():
+    time, held = settling(250e-6, 3e-3, ripple=2e-3)
+    found, _ = bench.decay_time_constant(time, held, FCHOP, (0.1e-3, 1.5e-3))
+    assert found == pytest.approx(250e-6, rel=0.02)
+
+
+def test_decay_refuses_a_steady_state():
+    time, held = settling(250e-6, 0.0)
+    with pytest.raises(bench.Failed):
+        bench.decay_time_constant(time, held, FCHOP, (0.1e-3, 1.5e-3))
+
+
+def test_decay_refuses_a_short_run():
+    time, held = settling(250e-6, 3e-3, stop=1.0e-3)
+    with pytest.raises(bench.Failed):
+        bench.decay_time_constant(time, held, FCHOP, (0.1e-3, 1.5e-3))

@@ -17,6 +17,14 @@ if deck == "ripple":
     np.savetxt("ripple.txt", np.column_stack([time, out]))
     answers = [f"points {len(time)}"]
 
+# FAKE_TAU sets the time constant of the decay run
+if deck == "decay":
+    sys.path.insert(0, str(Path(__file__).parent))
+    from triangle_wave import settling
+    time, out = settling(float(os.environ.get("FAKE_TAU", "250e-6")), 3e-3)
+    np.savetxt("decay.txt", np.column_stack([time, out]))
+    answers = [f"points {len(time)}"]
+
 # FAKE_ANSWER=DECK:NAME:VALUE replaces a value, and an empty VALUE drops the line
 for change in filter(None, os.environ.get("FAKE_ANSWER", "").split(",")):
     target, name, value = change.split(":")

@@ -15,3 +15,13 @@ def triangle_wave(pp, stop=1e-3, step=0.1e-6, rising_first=True, glitch=-0.2, dr
     out = 0.9 + start + direction * pp * ramp + drift * time
     out[(into >= 0) & (into < 0.1e-6) & (time > 0)] += glitch
     return time, out
+
+
+def settling(tau, start, final=-0.3e-3, ripple=0.5e-3, stop=1.6e-3, step=0.1e-6):
+    # the loop's state: an exponential from final + start, with a triangle at the clock on top
+    time = np.arange(0, stop + step / 2, step)
+    half = 25e-6
+    into = np.mod(time, half)
+    direction = np.where(np.mod(np.floor(time / half), 2) == 0, 1.0, -1.0)
+    ramp = np.minimum(into, 24.78e-6) / 24.78e-6
+    return time, final + start * np.exp(-time / tau) + direction * ripple * (ramp - 0.5)
