@@ -4,10 +4,11 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import OptimizeWarning, curve_fit
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import ccia_model as model  # noqa: E402
@@ -564,8 +565,10 @@ def decay_time_constant(time, value, fchop, span):
 
     guess = (pairs[-1], pairs[0] - pairs[-1], (span[1] - span[0]) / 5)
     try:
-        fitted, _ = curve_fit(shape, middles, pairs, p0=guess, maxfev=2000)
-    except (RuntimeError, ValueError) as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", OptimizeWarning)
+            fitted, _ = curve_fit(shape, middles, pairs, p0=guess, maxfev=2000)
+    except (RuntimeError, ValueError, OptimizeWarning) as error:
         raise Failed(f"decay: no exponential fits the loop's state ({error})")
     final, start, tau = fitted
     residual = pairs - shape(middles, *fitted)
@@ -576,14 +579,14 @@ def decay_time_constant(time, value, fchop, span):
 
 def triangle(time, out, fchop, span):
     # OUT is read just before each active phase ends, which leaves out the glitches at the phase changes.
-    # The ripple-reduction loop shrinks the triangle from t = 0, so the steps are fitted by a line in
-    # time and read at t = 0; each step is averaged with the next one to leave out a slow drift.
+    # The ripple-reduction loop shrinks the triangle from t = 0, at its slew rate for a large one and
+    # exponentially for a small one, so the steps are fitted by a parabola in time and read at t = 0;
+    # each step is averaged with the next one to leave out a slow drift.
     instants, _ = phase_ends(time, fchop, span)
     steps = np.abs(np.diff(np.interp(instants, time, out)))
     pairs = (steps[1:] + steps[:-1]) / 2
     middles = instants[1:-1]
-    slope, intercept = np.polyfit(middles, pairs, 1)
-    return float(intercept)
+    return float(np.polyfit(middles, pairs, 2)[-1])
 
 
 def loop_block(env, op, slope):

@@ -86,6 +86,14 @@ def test_triangle_read_at_the_start_of_a_linear_decay(rising_first):
     assert bench.triangle(time, shrunk, FCHOP, (0.5e-3, 0.9e-3)) == pytest.approx(0.04 * READ, rel=0.05)
 
 
+def test_triangle_read_at_the_start_of_an_exponential_decay():
+    time, out = triangle_wave(0.02)
+    shrink = np.exp(-time / 200e-6)
+    shrunk = 0.9 + (out - 0.9 - time) * shrink
+    # a parabola through an exponential of 200 us from 0.05 ms to 0.3 ms reads about 5 % low at t = 0
+    assert bench.triangle(time, shrunk, FCHOP, (0.05e-3, 0.3e-3)) == pytest.approx(0.02 * READ, rel=0.08)
+
+
 @pytest.mark.parametrize("span", [(0.5e-3, 1.2e-3), (0.5e-3, 0.56e-3)])
 def test_triangle_refuses_a_short_wave(span):
     time, out = triangle_wave(0.04)
@@ -183,13 +191,18 @@ def run_bench(tmp_path, drop=None, seed="", **fake):
 def test_bench_from_recorded_results(tmp_path):
     code, figures, error = run_bench(tmp_path)
     assert code == 0, error
-    assert figures["gain_transistor_db"] == pytest.approx(20 * math.log10((1.3978 - 0.399057) / 10e-3), abs=1e-4)
+    assert figures["gain_transistor_db"] == pytest.approx(20 * math.log10((1.39798 - 0.39895) / 10e-3), abs=1e-4)
     assert figures["gain_diff_db"] == pytest.approx(figures["gain_model_db"] - figures["gain_transistor_db"], abs=1e-4)
     assert 39.9 < figures["gain_model_db"] < 40.0
     assert figures["cin_pf"] / figures["cfb_ff"] == pytest.approx(0.1)
     assert figures["ripple_sigma_mv"] > 0
     assert "ripple_ratio" not in figures
     assert figures["rin_mohm"] == pytest.approx(24.8e-6 / 7.7232e-12 * 1e-6, rel=1e-5)
+    assert figures["loop_tau_transistor_us"] == pytest.approx(250.0, rel=0.02)
+    assert figures["loop_tau_ratio"] == pytest.approx(figures["loop_tau_model_us"] / figures["loop_tau_transistor_us"],
+                                                      rel=1e-4)
+    assert figures["loop_tau_model_us"] == pytest.approx(figures["cc_pf"] * 1e-12 / (figures["loop_gc_us"] * 1e-6
+                                                                                     * figures["loop_gain"]) * 1e6, rel=1e-4)
     assert all(math.isfinite(value) for value in figures.values())
 
 
@@ -201,6 +214,10 @@ def test_bench_from_recorded_results(tmp_path):
     {"answer": "ota:phase0_1:-90"},
     {"answer": "transient:vpos:0.3"},
     {"answer": "ota_seed7:vos_2:"},
+    {"answer": "loop_up:icor_last:"},
+    {"answer": "loop_down:vi_last:-0.0032867"},
+    {"answer": "decay:points:12"},
+    {"tau": "1e-9"},
     {"exit": "1"},
     {"log": "Error: no such vector vpos"},
     {"log": " meas tran vpos avg v(out) from=1.5m to=2m failed!"},
