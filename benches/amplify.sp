@@ -11,7 +11,7 @@ vsign sign 0 pwl(0 {vdd/2} 1m {vdd/2} 1.01m {vdd/2-2.5m} 2m {vdd/2-2.5m} 2.01m {
 
 .control
 set num_threads=1
-save v(out) v(vcm) i(vdd) v(xdut.s) v(xdut.well)
+save v(out) v(vcm) i(vdd) v(xdut.s) v(xdut.well) v(adc)
 tran 0.1u 3m 0 0.5u
 
 * averages over ten whole chopping periods
@@ -31,7 +31,8 @@ echo "idd_ua = $&idd_ua"
 echo "ripple_mv = $&ripple_mv"
 echo "bias_v = $&biasavg"
 
-linearize v(out)
+linearize v(out) v(adc)
 wrdata out.txt v(out)
+wrdata adc.txt v(adc)
 .endc
 .end

@@ -158,6 +158,9 @@ def main(argv):
     parser.add_argument("--keepout", default="2u", help="keep-out after each dead time (s)")
     parser.add_argument("--threshold", default="2m", help="peak to peak that counts as settled (V)")
     parser.add_argument("--band", default="0.1m", help="band around the baseline that ends a spike (V)")
+    parser.add_argument("--unsettled-ok", action="store_true",
+                        help="a triangle or spike that never settles leaves its figure out without failing, "
+                             "for a bench whose rows judge other figures")
     arguments = parser.parse_args(argv[1:])
 
     run_dir = os.environ.get("SIGNOFF_DIR")
@@ -210,7 +213,7 @@ def main(argv):
     code = report("chop_wave", figures)
     for miss in misses:
         print(f"chop_wave: {miss}", file=sys.stderr)
-    return 1 if misses else code
+    return 1 if misses and not arguments.unsettled_ok else code
 
 
 if __name__ == "__main__":

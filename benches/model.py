@@ -30,6 +30,8 @@ LOOP_READ = (0.1e-3, 0.3e-3)
 DECAY_START_V = 3e-3
 DECAY_STOP = 1.5e-3
 DECAY_SPAN = (0.1e-3, 1.5e-3)
+DECAY_LINEAR_V = 3e-3
+DECAY_POINTS = 8
 
 # the chopped.inc clocks: an active phase ends 24.78 us into every half period
 PHASE_END = 24.78e-6
@@ -550,15 +552,22 @@ def triangle_points(slope, stop, fchop=CHOP_HZ, level=0.0):
     return points
 
 
-def decay_time_constant(time, value, fchop, span):
+def decay_time_constant(time, value, fchop, span, linear=DECAY_LINEAR_V):
     # the integrator's state read at the end of every phase and averaged over neighbours, so that its
-    # ripple at the clock drops out, fitted by a final value plus one exponential
+    # ripple at the clock drops out, fitted by a final value plus one exponential. A corner's own chopper
+    # offset can leave the state far from its end, where the loop moves at the integrator's slew rate,
+    # so the fit begins where the state has come within linear of its last value.
     instants, _ = phase_ends(time, fchop, span)
     samples = np.interp(instants, time, value)
     pairs = (samples[1:] + samples[:-1]) / 2
     middles = (instants[1:] + instants[:-1]) / 2
     if np.ptp(pairs) <= 0:
         raise Failed("decay: the loop's state does not change")
+    far = np.nonzero(np.abs(pairs - pairs[-1]) > linear)[0]
+    if len(far):
+        pairs, middles = pairs[far[-1] + 1:], middles[far[-1] + 1:]
+    if len(pairs) < DECAY_POINTS:
+        raise Failed(f"decay: the loop's state comes within {linear * 1e3:g} mV of its end too late to fit")
 
     def shape(t, final, start, tau):
         return final + start * np.exp(-(t - middles[0]) / tau)

@@ -13,17 +13,17 @@ vsign sign 0 {vdd/2}
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 0.1u 3.5m 0 0.5u
+tran 0.1u 3m 0 0.5u
 
 * twenty whole chopping periods once the loop has settled
 let outref = v(out) - v(vcm)
-meas tran vout avg outref from=2.5m to=3.5m
+meas tran vout avg outref from=2m to=3m
 let offset_uv = vout/100*1e6
 echo "offset_uv = $&offset_uv"
 
 * ripple over the last ten periods, glitches at the phase changes included
-meas tran outmax max v(out) from=3m to=3.5m
-meas tran outmin min v(out) from=3m to=3.5m
+meas tran outmax max v(out) from=2.5m to=3m
+meas tran outmin min v(out) from=2.5m to=3m
 let ripple_mv = (outmax - outmin)*1e3
 echo "ripple_mv = $&ripple_mv"
 

@@ -176,6 +176,14 @@ def test_never_settles(tmp_path):
     assert "triangle_under_us" in error
 
 
+def test_never_settles_allowed(tmp_path):
+    folder = case(tmp_path, *chopped_triangle(20e-3, 300e-6))
+    code, figures, error = run(folder, "--under", "0", "--triangle", *WINDOW, "--unsettled-ok")
+    assert code == 0
+    assert figures == {"triangle_mv": pytest.approx(20.0, rel=1e-4)}
+    assert "triangle_under_us" in error
+
+
 # inputs that must be refused
 
 def test_missing_file(tmp_path):

@@ -317,6 +317,14 @@ def test_decay_time_constant(tau, start):
     assert amplitude == pytest.approx(start * math.exp(-137.2e-6 / tau), rel=0.02)
 
 
+def test_decay_fits_only_near_the_end():
+    # 20 mV of slew at 200 V/s first, then the exponential: only the part within 3 mV is fitted
+    time, held = settling(250e-6, 2.5e-3)
+    held = held + np.clip(20e-3 - 200.0 * time, 0.0, None)
+    found, _ = bench.decay_time_constant(time, held, FCHOP, (0.1e-3, 1.5e-3))
+    assert found == pytest.approx(250e-6, rel=0.05)
+
+
 def test_decay_ignores_the_ripple_at_the_clock():
     time, held = settling(250e-6, 3e-3, ripple=2e-3)
     found, _ = bench.decay_time_constant(time, held, FCHOP, (0.1e-3, 1.5e-3))
