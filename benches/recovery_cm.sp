@@ -73,14 +73,13 @@ let margin_load_mv = 1e3*load0
 echo "margin_load_mv = $&margin_load_mv"
 let tail_vdsat_mv = 1e3*abs(@m.xdut.xfold.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "tail_vdsat_mv = $&tail_vdsat_mv"
-let cascode0 = abs(@m.xdut.xpair.xca1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xpair.xca1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cascode1 = abs(@m.xdut.xpair.xcb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xpair.xcb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_cascode_mv = 1e3*(cascode0 + cascode1 - abs(cascode0 - cascode1))/2
-echo "margin_cascode_mv = $&margin_cascode_mv"
 
-* closed-loop gain at 100 Hz, phase 1
-ac lin 1 100 100
-let gain_db = db(v(out))
+* closed-loop gain at 100 Hz and 1 kHz, phase 1
+ac dec 1 100 1k
+let gains = db(v(out))
+let gain_db = gains[0]
+let rel_1khz_db = gains[1] - gains[0]
 echo "gain_db = $&gain_db"
+echo "rel_1khz_db = $&rel_1khz_db"
 .endc
 .end

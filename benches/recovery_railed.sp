@@ -26,6 +26,12 @@ xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * railed start as in recovery_gates: gates held at VCM while the operating point is solved,
 * VGN 20 uV high, so OUT rails low
 .ic v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2+20u}
+
+* settle idle: its detector and timer latch, and a failed operating point would leave them anywhere
+.ic v(xdut.xsettle.t)={vdd} v(xdut.xsettle.y)=0
+
+* ripple-reduction loop held at zero correction while the operating point is solved, as in chopped.inc
+.ic v(xdut.zero)={vdd}
 .csparam span = {span}
 
 .control
