@@ -32,7 +32,7 @@ def main(source, target, label):
     axes.axvspan(*BAND_HZ, color="gray", alpha=0.1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title(f"input noise estimate from .noise, {label} (schematic)", fontsize=9)
+    axes.set_title(f"input noise estimate from .noise, {label} (drawn core extracted)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

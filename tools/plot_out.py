@@ -18,7 +18,7 @@ def main(source, target):
     axes.plot(time_ms, out, linewidth=0.6)
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("OUT (V)")
-    axes.set_title("amplify, tt, FBB = 1: 0, +5 mV, -5 mV at the input (schematic)")
+    axes.set_title("amplify, tt, FBB = 1: 0, +5 mV, -5 mV at the input (drawn core extracted)")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -18,3 +18,7 @@ With the fix, the schematic runs read (`signoff sim`):
 - block_settle, hysteresis on slow ramps: 24.8 mV to 33.4 mV.
 
 The offset row is the only cover with mismatch. It draws its samples at tt, so the detector's margin under mismatch at ss_cold, where the rising trip sits 64 mV under the lowest supply, has not been run.
+
+## Still open at ss_cold
+
+The recorded mismatch runs at ss_cold (`signoff sim sweeps/datasheet.toml offset --corner ss_cold`, ten samples, schematic, run with the ripple-reduction loop in) show the same failure at the lowest supply: in sample 6 the detector reads 1.62 V as low shortly after the start, LOADB falls again within 0.1 ms and `settle` holds the amplifier for the rest of the run, with both FBB settings. The offset reads 78 uV to 84 uV and OUT carries 56 mV of triangle. Nominally the rising trip is 1.556 V at ss_cold, only 64 mV under the supply, and the falling trip 1.338 V at ff_hot, 8 mV over its row, so the window between the two rows leaves no room for a detector whose mismatch is tens of millivolts. No fix is made here. A detector whose trip spreads less over the corners is needed, and the item stands in `signoff/pending`.
