@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. A third round on the plan of the ripple-reduction loop, the transitions of the bias and power-down added DR17 to DR21, and a review of the landed design with its drawn core added DR22 to DR29. An entry whose cover comes with a later revision says so. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,68 @@ The plan was reviewed against the specification before design work began, and a 
      - medium
      - The coupling is kept, since it only helps the start. The start-up device is judged on the reference alone.
      - block_reference bench, row ``reference_start``, and the planted fault ``startup_open`` aimed at it.
+   * - DR17
+     - EN low never re-arms ``settle``: its latch holds T at VDD, and with VBP at VDD the detector reads the supply as good, so a wake-up starts with PG 0.29 V above VBP and O1 at 0.345 V.
+     - high
+     - EN low pulls T to VSS beside the detector's reset and resets the ripple-reduction loop. The loop's reset input (ZERO, from ``settle``) is in place, and EN is not built yet.
+     - pending, with the EN pin in the revision that adds power-down: the wake-up bench after a long power-down, PG and O1 printed, at every corner.
+   * - DR18
+     - A wake-up within 5 ms cannot be met while settle's timer runs its full course on every start (3.5 ms to 7.5 ms) and the loop then needs several time constants.
+     - high
+     - The loop's time constant is 216 us at tt and 457 us at ss_cold without mismatch (model bench, transistors), and a large triangle is removed at the integrator's slew rate, 1.4 ms to 1.7 ms for 50 mV to 60 mV at tt (offset bench). The faster timer on a wake-up comes with EN.
+     - pending, with EN: the wake-up rows at every corner.
+   * - DR19
+     - The power-down current is broken by the clock lines (22 nA at tt) and by pfets of L = 0.15 um off across the supply (104 nA at ff_hot).
+     - medium
+     - Clocks gated by EN in ``clkbuf`` and L of at least 0.25 um for every pfet off across the supply in power-down. The loop's own pfets across the supply are 0.25 um or longer.
+     - pending, with EN: the power-down supply rows at tt and ff_hot.
+   * - DR20
+     - The new runs of the loop, the transitions and power-down would take CI past 30 minutes.
+     - medium
+     - The triangle row reads the offset bench's ten samples at tt, lengthened from 2 ms to 3.5 ms, and the other corners are a recorded run (``signoff sim sweeps/datasheet.toml offset``). The loop's new benches (kick, clocks_stopped) run one amplifier for 3 ms to 3.5 ms.
+     - the CI time of the clean-clone run: 32 minutes on 8 cores (spec 928 s, faults 923 s) with two of the cores taken by a recorded run outside CI.
+   * - DR21
+     - The part of an ADC kick that lands after the next clock edge is demodulated with the wrong sign and moves the correction, 13 mV of triangle for a kick 0.1 us before an edge.
+     - medium
+     - A 1 Mohm res_high_po in series with the 3.9 pF sense capacitor low-passes the sense path by 3.9 us, and the datasheet asks for sampling in the middle of a phase.
+     - kick bench, row ``kick_recovery``: after a kick 0.1 us before an edge the triangle is under 2 mV for good by the end of the kick's period, 50 us after it, at every corner.
+   * - DR22
+     - Raising FBB while chopping takes S - WELL to 0.431 V at tt and 0.459 V at ss_cold.
+     - high
+     - The soft switch-over of the well, with WELL held on S until settle releases.
+     - pending, in the revision that adds the transitions: FBB edges in both directions, a row at every corner.
+   * - DR23
+     - A dip to 1.45 V for 100 us at ss_cold takes S - WELL to 0.419 V and restarts settle; the 10 ms ramp reads 0.419 V.
+     - high
+     - As DR22.
+     - pending, with the transitions: the worst dip floor in CI and the sweep of floors and durations recorded. The 10 ms ramp stands in ``signoff/pending`` (powerup-long-bias).
+   * - DR24
+     - The datasheet's sampling advice did not hold: a sample taken across a phase change keeps 8 mV to 9 mV of the spike, a sample at a fixed point of the period keeps a part-dependent share of a triangle of up to 170 mV, and the 100 us acquisition time was not the bench's figure.
+     - high
+     - The ripple-reduction loop (cell ``rrl``) removes the triangle, and "Driving the ADC" is written from runs at every corner: the spikes' height and return, what the ADC's capacitor keeps of them, the keep-out, the acquisition time and where to sample.
+     - rows ``triangle``, ``spike_return``, ``kick_recovery`` and ``acquire_error``; the recorded ``amplify_adc`` and ``offset`` runs of ``sweeps/datasheet.toml``.
+   * - DR25
+     - Magic gives one dummy of ``inpair`` the whole S diffusion, 1.83 times the drawn area, and the documents described it wrongly.
+     - medium
+     - The dummies tied wholly to WELL and one note that states the artefact as it is.
+     - pending, in the revision that draws the front end. The datasheet's Layout section states the artefact as it is.
+   * - DR26
+     - The gate tracks of ``inpair`` are not alike (16.5 fF against 15.4 fF), which leaves 32 uV on the gates after an FBB edge.
+     - medium
+     - Both gate tracks between identical neighbours.
+     - pending, in the revision that draws the front end: a row on the extracted ``inpair`` for the difference of the gates' capacitances.
+   * - DR27
+     - doc/crossings.md and doc/recovery.md predated ``settle``, the new ``bulkgen``, the drawn core and the loop, and recovery's chopped run read 38.45 dB after a +290 mV step at ss_cold with FBB = 0, inside the +321 mV that the datasheet claimed.
+     - medium
+     - Both records are rerun on the present design by ``make crossings`` and ``make recovery``. ``sweeps/crossings.toml`` carries the crossing corners and the blocks' rows, so ``signoff run`` judges them, and ``make recovery`` takes the step limit from the chopped runs.
+     - doc/crossings.md, regenerated with the loop in on 2026-12-25, with its misses in doc/notes/crossing-misses.md and ``signoff/pending``. doc/recovery.md: see ``signoff/pending`` (recovery-record) while its rerun with the loop in is not recorded.
+   * - DR28
+     - The comment on the sinks in ``fold.spice`` said that their 1/f noise led. It is thermal, 46 nV/rtHz at 20 kHz and 45 nV/rtHz at 100 kHz input-referred.
+     - medium
+     - Comment corrected. The current budget for noise efficiency is a later revision.
+     - noise bench's split at tt: sinks 45.1 nV/rtHz, pair 37.6 nV/rtHz at 100 Hz before the loop, and 43.9, 36.0 and 11.9 nV/rtHz for the loop (FBB = 0) with it.
+   * - DR29
+     - ``make amplify`` failed on a fresh clone because it did not build the layout.
+     - low
+     - The target depends on ``layout`` too.
+     - ``make -n amplify`` in a fresh clone lists the three Magic builds first.

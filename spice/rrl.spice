@@ -88,7 +88,7 @@ xcint2 VI VR sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xzero VI ZERO VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ zero correction while settle acts
 
 * correction pair into the folding nodes, ahead of CH2
-* 177 nA of tail at tt and 136 nA at ss_cold, for the +-100 nA range; 1.6 Mohm a side keeps its
+* 177 nA of tail at tt and 136 nA at ss_cold, for the +-100 nA range; 1.5 Mohm a side keeps its
 * noise current low, and the tail's noise is common to XP and XN
 xct CT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xrha CT CA VSS sky130_fd_pr__res_high_po w=0.35 l=1615
