@@ -96,10 +96,10 @@ Both settings meet every row of the sign-off run. The table gives what forward b
 |---|---|---|---|---|
 | tail over its saturation voltage, VCM at VDD/2 + 50 mV | ss_cold | 119.8 mV | 217.1 mV | headroom bench, extracted core |
 | tail over its saturation voltage, VCM at VDD/2 + 50 mV | tt | 363.9 mV | 456.2 mV | headroom bench, extracted core |
-| largest common-mode step, upward | ss_cold | +123 mV | +231 mV | recovery_cm, schematic |
-| largest common-mode step, upward | tt | +373 mV | +463 mV | recovery_cm, schematic |
-| largest common-mode step, downward | ss_cold | -414 mV | -392 mV | recovery_cm, schematic |
-| largest common-mode step, downward | tt | -421 mV | -410 mV | recovery_cm, schematic |
+| largest common-mode step, upward | ss_cold | +120 mV | +230 mV | recovery_cmstep, schematic, before the loop |
+| largest common-mode step, upward | tt | +370 mV | +460 mV | recovery_cmstep, schematic, before the loop |
+| largest common-mode step, downward | ss_cold | -410 mV | -390 mV | recovery_cmstep, schematic, before the loop |
+| largest common-mode step, downward | tt | -420 mV | -410 mV | recovery_cmstep, schematic, before the loop |
 | input noise (estimate from .noise) | tt | 59.4 nV/rtHz | 61.5 nV/rtHz | noise bench, extracted core |
 | input noise (estimate from .noise) | ss_cold | 60.4 nV/rtHz | 61.9 nV/rtHz | noise bench, extracted core |
 | input noise (estimate from .noise) | ff_hot | 61.5 nV/rtHz | 63.6 nV/rtHz | noise bench, extracted core |
@@ -188,12 +188,12 @@ The first cut without `settle` drew 14.1 uA at tt after the same start (powerup 
 
 On a 10 ms ramp from 0 V the supply current, the ripple and the release times after the detector trips are those of the short ramp (`make powerup-long`, powerup and startup benches, extracted core, recorded in doc/powerup-long.md). With FBB = 1 at ss_cold that record reads 0.386 V of S - WELL. The extracted netlist carries 1.83 times the drawn junction area on S (see Forward body bias), and the junction holds the well up, so this figure is low. On the schematic the same start reads 0.419 V while the supply passes about 1.0 V, above the 0.40 V of the project's rows (startup bench, schematic, `signoff sim signoff/ccia.toml startup --schematic --corner ss_cold --at ramp=10m --at fbb=1`). This is open in `signoff/pending`, and a supply that ramps that slowly should start with FBB = 0.
 
-The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench, schematic), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The recorded recovery runs (`make recovery`, doc/recovery.md, schematic) give these figures:
+The pseudo-resistors' resistance changes by about 1600 times between tt and ss_cold (block_switch bench, schematic), so any charge that an overload leaves on the gates acts as an offset until it leaks away, and a step of the input common mode reaches the gates almost whole through Cin. The recorded recovery runs (`make recovery`, doc/recovery.md, schematic) were made on the design before the ripple-reduction loop (commit e439112), and their rerun with the loop in is open in `signoff/pending`. They give these figures:
 
 - After a railed start, the gates' error decays with a time constant of 0.25 s at tt, 6 min at ss_cold and 1 ms at ff_hot (recovery_gates). It falls under 10 uV at the input after 1.7 s, 42 min and 6.8 ms. A chopped run over the first 12 ms agrees within 3 % where it can be read (recovery_railed).
-- A step of the input common mode moves both gates by about 0.99 of the step, and they return to VCM over the same time constants. Every headroom and well-bias row still holds after a step of up to +123 mV or -392 mV over tt and ss_cold and both settings, and each limit was confirmed by a chopped run (recovery_cm, recovery_cmstep). With the choppers static the gain stays within the specification up to +321 mV and -605 mV (recovery_cm), but the chopped run at ss_cold with FBB = 0 reads 38.45 dB after a +290 mV step (recovery_cmstep), so the gain is not assured beyond the headroom limits.
+- A step of the input common mode moves both gates by about 0.99 of the step, and they return to VCM over the same time constants. In chopped runs of the whole amplifier (recovery_cmstep, schematic), the gain, S - WELL and every headroom row hold after a step of up to +120 mV or -390 mV over tt and ss_cold and both settings, and the gain alone stays within the specification up to +260 mV and -540 mV. Beyond that the tail and mirror (upward) or the pair (downward) leave saturation, the loop's bandwidth falls, and OUT settles too slowly to meet the gain row. The static gain limit of +321 mV (recovery_cm) is no step limit, since the chopped run at ss_cold with FBB = 0 reads 38.45 dB after +290 mV.
 
-A larger step, or a railed start, leaves the amplifier out of its rows until the pseudo-resistors bring the gates back. Forward bias widens the upward range (see Forward body bias).
+A larger step, or a railed start, leaves the amplifier out of its rows until the pseudo-resistors bring the gates back. Forward bias widens the upward range (see Forward body bias), but at ss_cold with FBB = 1 a step above about +290 mV leaves S - WELL above 0.35 V, and from +400 mV it exceeds 0.40 V (recovery_cmstep, schematic, before the loop).
 
 ## Curves
 

@@ -20,3 +20,7 @@ The two large samples now fall under 2 mV by 1.5 ms to 1.75 ms. A large triangle
 ## What the loop cannot remove
 
 At ff_hot, without mismatch, OUT still carries about 2 mV peak to peak that is not a triangle but a sawtooth at twice the clock. OUT steps down by 1.6 mV to 2.9 mV at every phase change and ramps back during the phase. The loop senses only the part of OUT's slope that changes sign with the phase, so it does not see this sawtooth. The triangle row judges tt, where the same figure is 0.5 mV.
+
+## The recovery record with the loop in
+
+`make recovery` was rerun with the loop in, and its static bench recovery_gates stopped with "timestep too small" 10 ns into the run at tt and ss_cold with FBB = 1, while FBB = 0 ran (tau 0.16 s at tt and 464 s at ss_cold). That bench holds OUT with a bench conductance, keeps the choppers static and runs Gear integration with abstol 1e-16 and gmin 1e-18 for the pseudo-resistors' femtoamperes, and the loop's integrator then sits on its 1e12 H operating-point fixture. The cause was not found in the session that added the loop, the run was stopped, and the committed record is that of the design before the loop, which `signoff/pending` lists.
