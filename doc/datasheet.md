@@ -199,11 +199,11 @@ A larger step, or a railed start, leaves the amplifier out of its rows until the
 
 ![Chopped gain against frequency at tt, FBB = 1, schematic](curve_gain.png)
 
-Chopped gain against frequency at tt with FBB = 1: -0.55 dB at 1 kHz and -6.4 dB at 5 kHz relative to the DC gain of 39.992 dB (curve_gain, `make recovery`, schematic).
+Chopped gain against frequency at tt with FBB = 1: -0.55 dB at 1 kHz and -6.4 dB at 5 kHz relative to the DC gain of 39.992 dB (curve_gain, `make recovery`, schematic, before the loop).
 
 ![S - WELL against temperature at tt devices and 1.8 V, schematic](curve_bias.png)
 
-S - WELL against temperature at tt devices and 1.8 V: 0.316 V at -20 C to 0.287 V at 85 C with FBB = 1, and 0 V with FBB = 0 (curve_bias operating points, checked by chopped amplify runs at -20 C and 85 C, `make recovery`, schematic).
+S - WELL against temperature at tt devices and 1.8 V: 0.316 V at -20 C to 0.287 V at 85 C with FBB = 1, and 0 V with FBB = 0 (curve_bias operating points, checked by chopped amplify runs at -20 C and 85 C, `make recovery`, schematic, before the loop).
 
 ## Layout
 
