@@ -186,7 +186,7 @@ The plan was reviewed against the specification before design work began, and a 
      - The new runs of the loop, the transitions and power-down would take CI past 30 minutes.
      - medium
      - The triangle row reads the offset bench's ten samples at tt, lengthened from 2 ms to 3.5 ms, and the other corners are a recorded run (``signoff sim sweeps/datasheet.toml offset``). The loop's new benches (kick, clocks_stopped) run one amplifier for 3 ms to 3.5 ms.
-     - the CI time of the clean-clone run: 32 minutes on 8 cores (spec 928 s, faults 923 s) with two of the cores taken by a recorded run outside CI.
+     - the CI time of the clean-clone run: 29 min 57 s on 8 cores (spec 783 s, faults 927 s), at the 30-minute aim with no margin.
    * - DR21
      - The part of an ADC kick that lands after the next clock edge is demodulated with the wrong sign and moves the correction, 13 mV of triangle for a kick 0.1 us before an edge.
      - medium

@@ -14,7 +14,7 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-25, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other eleven blocks, the ripple-reduction loop among them, from their schematics. signoff writes "on the schematic" beside every row because those blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and eight of the nine planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic), three misses of the crossing runs (`make crossings`), and the supply detector of `settle`, which reads the lowest supply as low in one of ten mismatch samples at ss_cold. The whole of `.ci/run` took 32 minutes on 8 cores (spec 928 s, faults 923 s), while a recorded run outside CI (`make recovery`) used two of the cores.
+The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-25, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other eleven blocks, the ripple-reduction loop among them, from their schematics. signoff writes "on the schematic" beside every row because those blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and eight of the nine planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic), three misses of the crossing runs (`make crossings`), and the supply detector of `settle`, which reads the lowest supply as low in one of ten mismatch samples at ss_cold. The whole of `.ci/run` took 29 min 57 s on 8 cores with nothing else running (spec 783 s, faults 927 s), and a second clean-clone run of the same design gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
