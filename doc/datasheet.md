@@ -2,7 +2,7 @@
 
 The CCIA is a capacitively coupled chopper instrumentation amplifier for the SKY130 process. It amplifies the differential voltage of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor sees no DC path into the chip and its common mode may sit anywhere from 0 V to VDD when it is steady (input_cm run, see Input and output range). A pin selects forward body bias of the PMOS input pair, which nearly doubles the tail's margin over its saturation voltage at 1.62 V in the slow cold corner for about 2 nV/rtHz of extra noise (see Forward body bias).
 
-Every figure names its run and says whether it comes from the schematic, from the extracted core or from a model of single devices. The input chopper, the input pair and the bulk mux are drawn (see Layout), and every run of `signoff/ccia.toml` simulates them from their extracted netlists with every other block from its schematic, unless `--schematic` is given. Figures marked "extracted core" come from such a run, and so do those of `make powerup-long`. So are those of `make crossings`. `make recovery` and the benches of `sweeps/datasheet.toml` are schematic throughout. A bench's own command is given where it was run outside the sign-off run. The sign-off run is `signoff run signoff/ccia.toml` of 2026-12-24 at the three sign-off corners:
+Every figure names its run and says whether it comes from the schematic, from the extracted core or from a model of single devices. The input chopper, the input pair and the bulk mux are drawn (see Layout), and every run of `signoff/ccia.toml` simulates them from their extracted netlists with every other block from its schematic, unless `--schematic` is given. Figures marked "extracted core" come from such a run, and so do those of `make powerup-long`. So are those of `make crossings`. `make recovery` and the benches of `sweeps/datasheet.toml` are schematic throughout. A bench's own command is given where it was run outside the sign-off run. The sign-off run is `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone on 2026-12-25 at the three sign-off corners:
 
 | Corner | Devices | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -207,7 +207,7 @@ S - WELL against temperature at tt devices and 1.8 V: 0.316 V at -20 C to 0.287 
 
 ## Layout
 
-The input chopper, the input pair with its well, and the bulk mux are drawn in Magic from the kit's device generators (`layout/`, `make layout`). `signoff run signoff/core.toml` of 2026-12-24 found no DRC error in KLayout's or Magic's rules and an LVS match for each cell, and gave these areas and block figures on the extracted netlists, at every corner:
+The input chopper, the input pair with its well, and the bulk mux are drawn in Magic from the kit's device generators (`layout/`, `make layout`). `signoff run signoff/core.toml` of 2026-12-25 found no DRC error in KLayout's or Magic's rules and an LVS match for each cell, and gave these areas and block figures on the extracted netlists, at every corner:
 
 | Cell | Size | Area | Contents | Block row on the extracted cell |
 |---|---|---|---|---|
