@@ -61,7 +61,7 @@ xloadbn LOADB LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 p
 
 * loop reset, released from LOADB, so the integrator is let go last
 xzerop ZERO LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xzeron ZERO LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak, a few microseconds behind the load gate
+xzeron ZERO LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak, so ZERO falls only after LOADB has risen
 
 * gate ties to VCM
 * One low-threshold pfet each, its well on VCM: the gate-side junction then ties the gate to
