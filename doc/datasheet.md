@@ -70,7 +70,7 @@ Chopping removes the OTA's offset from the average of OUT, but the offset curren
 
 The values are from the model bench's block runs of the loop at tt (`loop_gc_us`) and from operating points of the schematic. The supply current is the amplify bench's 6.43 uA at tt against 6.06 uA before the loop, with the drawn core extracted in both.
 
-`settle` holds the integrator at zero correction (VI shorted to VR) while it acts, and releases it after the load gate (row `settle_loop_last`). The loop then removes the triangle with a time constant of 216 us at tt, 420 us to 440 us at ss_cold and 195 us at ff_hot (model bench, `loop_tau_transistor_us`, the integrator's state after a start 3 mV off zero, extracted core). The Python model predicts these from the loop's block runs within 0.85 to 1.18 (row `model_loop_tau`). A large triangle is first reduced at the integrator's slew rate, so a triangle of 50 mV to 60 mV takes about 1.5 ms to fall under 2 mV at tt (offset bench, `triangle_under_us`).
+`settle` holds the integrator at zero correction (VI shorted to VR) while it acts, and releases it after the load gate (row `settle_loop_last`). The loop then removes the triangle with a time constant of 216 us at tt, 420 us to 440 us at ss_cold and 195 us at ff_hot (model bench, `loop_tau_transistor_us`, the integrator's state after a start 3 mV off zero, extracted core). The Python model predicts these from the loop's block runs within 0.85 to 1.18 (row `model_loop_tau`). A large triangle is first reduced at the integrator's slew rate, so at tt the ten samples fall under 2 mV for good 0.35 ms to 1.65 ms after the start, the largest triangles of 50 mV to 60 mV last (offset bench, `triangle_under_us`, sign-off run).
 
 What the loop leaves is set by the integrator's own offset divided by Cs Rt. The model puts this floor at 0.54 mV at tt, 0.64 mV at ss_cold and 0.50 mV at ff_hot without mismatch (model bench, `loop_floor_model_mv`). At ff_hot OUT also carries about 2 mV peak to peak of a sawtooth at twice the clock frequency, a step at every phase change with a ramp back, which the loop does not sense because it does not change sign with the phase.
 
