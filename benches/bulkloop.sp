@@ -30,35 +30,12 @@ iinj 0 genin dc 0 ac 0
 .control
 set num_threads=1
 
-* middlebrook double injection, since the well side is not light against bulkgen's output
-ac dec 40 10 10meg
-let tv = -v(genout)/v(genin)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10 10meg
-let ti = -i(vinj)/(1 - i(vinj))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
+* middlebrook double injection, since the well side is not light against bulkgen's output;
 * exactly one 0 dB crossing between 1 kHz and 100 kHz, around the expected 10 kHz
-let band = (frequency ge 1k) and (frequency le 100k)
-let above = tdb gt 0
-let edges = band[1,length(band)-1] * abs(above[1,length(above)-1] - above[0,length(above)-2])
-let crossings = mean(edges)*length(edges)
-meas ac fcross when tdb=0 cross=1
-meas ac phcross find tph at=fcross
-let dc_db = tdb[0]
-let fcross_khz = fcross/1e3
-
-* lag taken in (0, 360] degrees, so that a loop already past -180 reads a negative margin
-let pm_deg = 180 + phcross - 360*(floor(phcross/360) + 1)
-if crossings = 1
-  echo "pm_deg = $&pm_deg"
-  echo "fcross_khz = $&fcross_khz"
-  echo "dc_gain_db = $&dc_db"
-else
-  echo "loop gain crosses 0 dB $&crossings times between 1 kHz and 100 kHz: no margin printed"
-end
+set loop_load = genin
+set loop_drive = genout
+set loop_fmin = 1k
+set loop_fmax = 100k
+.include double_injection.inc
 .endc
 .end

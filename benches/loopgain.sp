@@ -16,32 +16,13 @@ op
 echo "vcm_v = $&v(vcm)"
 alter vsigp acmag = 0
 
-* middlebrook double injection, since the gate side (Cin) is not light against the output
-ac dec 40 10 10meg
-let tv = -v(out)/v(lp)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10 10meg
-let ti = -i(vinj)/(1 - i(vinj))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
+* middlebrook double injection, since the gate side (Cin) is not light against the output;
 * exactly one 0 dB crossing between 0.3 and 3 times the expected 200 kHz
-let band = (frequency ge 60k) and (frequency le 600k)
-let above = tdb gt 0
-let edges = band[1,length(band)-1] * abs(above[1,length(above)-1] - above[0,length(above)-2])
-let crossings = mean(edges)*length(edges)
-meas ac fcross when tdb=0 cross=1
-meas ac phcross find tph at=fcross
-
-* lag taken in (0, 360] degrees, so that a loop already past -180 reads a negative margin
-let pm_deg = 180 + phcross - 360*(floor(phcross/360) + 1)
-if crossings = 1
-  echo "pm_deg = $&pm_deg"
-else
-  echo "loop gain crosses 0 dB $&crossings times between 60 kHz and 600 kHz: no margin printed"
-end
+set loop_load = lp
+set loop_drive = out
+set loop_fmin = 60k
+set loop_fmax = 600k
+.include double_injection.inc
 
 * the 40 dB loop: T40 = T/G(10 Hz), a feedback factor about 5 % high since it leaves out Cp/Cin
 alter rloop = 1e15
