@@ -31,7 +31,7 @@ iinj 0 genin dc 0 ac 0
 set num_threads=1
 
 * middlebrook double injection, since the well side is not light against bulkgen's output;
-* exactly one 0 dB crossing between 1 kHz and 100 kHz, around the expected 10 kHz
+* exactly one 0 dB crossing between 1 kHz and 100 kHz, about 12 kHz at tt
 set loop_load = genin
 set loop_drive = genout
 set loop_fmin = 1k

@@ -12,11 +12,12 @@
 ac dec 40 10 10meg
 let tv = -v($loop_drive)/v($loop_load)
 
-* current injection: 1 A into the load side, i(vinj) of it into the driver
+* current injection: 1 A into the load side, of which i(vinj) enters the driver through vinj
+* (its positive node) and 1 - i(vinj) the load; Ti is the driver's current over the load's
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 40 10 10meg
-let ti = -i(vinj)/(1 - i(vinj))
+let ti = i(vinj)/(1 - i(vinj))
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2) holds whatever the impedances on the two sides of the break
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)

@@ -17,7 +17,7 @@ echo "vcm_v = $&v(vcm)"
 alter vsigp acmag = 0
 
 * middlebrook double injection, since the gate side (Cin) is not light against the output;
-* exactly one 0 dB crossing between 0.3 and 3 times the expected 200 kHz
+* exactly one 0 dB crossing between 60 kHz and 600 kHz, about 290 kHz at tt
 set loop_load = lp
 set loop_drive = out
 set loop_fmin = 60k
