@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. A third round on the plan of the ripple-reduction loop, the transitions of the bias and power-down added DR17 to DR21, and a review of the landed design with its drawn core added DR22 to DR29. An entry whose cover comes with a later revision says so. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. A third round on the plan of the ripple-reduction loop, the transitions of the bias and power-down added DR17 to DR21, a review of the landed design with its drawn core added DR22 to DR29, and a reading of the documents against the circuit added DR30. An entry whose cover comes with a later revision says so. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was reviewed against the specification before design work began, and a 
      - low
      - The target depends on ``layout`` too.
      - ``make -n amplify`` in a fresh clone lists the three Magic builds first.
+   * - DR30
+     - The documents allowed any dead time over 200 ns, promised a restart after every supply dip, and put a held sample inside the offset row.
+     - medium
+     - Pin tables give 200 ns; start-up and offset text say what runs showed.
+     - none: words only.

@@ -1,6 +1,6 @@
 # CCIA: capacitively coupled chopper instrumentation amplifier on SKY130
 
-The CCIA amplifies the differential signal of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a low-power microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor never sees a DC path into the chip. A folded-cascode OTA with a low-threshold PMOS input pair and a Miller second stage closes the loop through a feedback capacitor of 1/100 of the input capacitor. The pair sits in its own n-well, and the FBB pin selects whether that well follows the pair's common source or lies 0.3 V below it (forward body bias), which keeps the tail and the folded cascode in saturation at 1.62 V in the slow cold corner. The OTA's own offset, which chopping returns as a triangle at the clock frequency at OUT, is removed where it is made by a ripple-reduction loop (`rrl`): a capacitor senses OUT's slope into a transimpedance, a chopper on the clock phases demodulates it, and an integrator drives a degenerated pair that corrects the folding nodes ahead of the output chopper. After every start and every supply dip, the block `settle` ties the input gates and the second stage's load gate, which only pseudo-resistors hold, to their DC values and releases them in an order that stores neither the input nor OUT. Every block is transistors of the SKY130 kit, simulated in ngspice.
+The CCIA amplifies the differential signal of a resistive bridge or a thermocouple by 100 (40 dB) and drives the SAR ADC of a low-power microcontroller with a single-ended output referred to VCM. The input is chopped at 20 kHz ahead of MIM input capacitors, so the sensor never sees a DC path into the chip. A folded-cascode OTA with a low-threshold PMOS input pair and a Miller second stage closes the loop through a feedback capacitor of 1/100 of the input capacitor. The pair sits in its own n-well, and the FBB pin selects whether that well follows the pair's common source or lies 0.3 V below it (forward body bias), which keeps the tail and the folded cascode in saturation at 1.62 V in the slow cold corner. The OTA's own offset, which chopping returns as a triangle at the clock frequency at OUT, is removed where it is made by a ripple-reduction loop (`rrl`): a capacitor senses OUT's slope into a transimpedance, a chopper on the clock phases demodulates it, and an integrator drives a degenerated pair that corrects the folding nodes ahead of the output chopper. After a start, and after a supply dip that its detector reads as low, the block `settle` ties the input gates and the second stage's load gate, which only pseudo-resistors hold, to their DC values and releases them in an order that stores neither the input nor OUT. Every block is transistors of the SKY130 kit, simulated in ngspice.
 
 ```
  INP, INN ──► chop_in ──► Cin ──► VGP, VGN ──► inpair ──► chop_out CH2 ──► fold ──► stage2 ──┬──► OUT
@@ -80,8 +80,10 @@ The plot is OUT of the amplify bench at tt with FBB = 1 (drawn core extracted, r
 | INP, INN | input | 0 V to VDD, common mode steady | differential input from the sensor |
 | VCM | input | VDD/2 ± 50 mV | OTA input bias and output reference |
 | OUT | output | 0.2 V to VDD - 0.2 V | VCM + 100 (INP - INN), into the ADC |
-| PHI1, PHI2 | input | 0 V / VDD | non-overlapping 20 kHz chopping clocks |
+| PHI1, PHI2 | input | 0 V / VDD | non-overlapping 20 kHz chopping clocks, 200 ns of dead time |
 | FBB | input | 0 V / VDD | 0 selects zero body bias, 1 selects 0.3 V forward bias |
+
+A longer dead time raises the residual offset, and 1.5 us fails the offset row at ff_hot.
 
 With both clocks held low, OUT slews at 0.5 V/ms to 4.3 V/ms toward a rail, and it is back within 1 % of its level 0.27 ms to 0.32 ms after the clocks restart (clocks_stopped bench, after a stop of 0.2 ms). The top cell is `.subckt ccia VDD VSS INP INN VCM OUT PHI1 PHI2 FBB` in `spice/ccia.spice`, and each block is `spice/NAME.spice`.
 

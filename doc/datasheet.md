@@ -19,8 +19,10 @@ Every figure names its run and says whether it comes from the schematic, from th
 | INP, INN | input | 0 V to VDD, common mode steady | differential input from the sensor |
 | VCM | input | VDD/2 ± 50 mV | OTA input bias and output reference |
 | OUT | output | 0.2 V to VDD - 0.2 V | VCM + 100 (INP - INN), into the ADC |
-| PHI1, PHI2 | input | 0 V / VDD | non-overlapping 20 kHz chopping clocks, at least 200 ns of dead time |
+| PHI1, PHI2 | input | 0 V / VDD | non-overlapping 20 kHz chopping clocks, 200 ns of dead time |
 | FBB | input | 0 V / VDD | 0 selects zero body bias, 1 selects 0.3 V forward bias |
+
+A longer dead time raises the residual offset, and 1.5 us fails the offset row at ff_hot.
 
 The testbenches drive INP and INN through 1 kOhm each, VCM through 10 kOhm, and PHI1, PHI2 and FBB through 1 kOhm with 10 ns edges. OUT is loaded by 1 kOhm and 5 pF.
 
@@ -48,7 +50,7 @@ Worst case over the three corners and both FBB settings, from the sign-off run o
 | OUT back within 0.1 mV after a phase change, OUT at VCM - 0.5 V | at most 2 | 1.02 (ss_cold) | 0.72 | us |
 | loop's time constant, model over transistors | 0.769 to 1.3 | 0.85 (ss_cold) | 1.18 | |
 
-The residual offset with mismatch is run at tt only, as the row asks. Without mismatch the whole amplifier's chopped offset is -15.4 uV at tt, -6.3 uV at ss_cold and -31.8 uV at ff_hot with FBB = 1 (model bench, `offset_transistor_uv`, extracted core, sign-off run), and the model predicts -8.0 uV, +7.9 uV and -14.1 uV from the static offset alone. The rest depends on the chopping frequency and the dead time. The systematic part comes from the unchopped cascodes, whose drains sit at O1 on one side and at the mirror's gate on the other. The noise is estimated from `.noise` on the static signal path (choppers held in one phase), with the sources ahead of the current choppers folded around the odd harmonics of 20 kHz up to the ninth and the others kept at baseband, because ngspice has no periodic noise analysis. At tt with FBB = 1 the estimate splits into 37.6 nV/rtHz from the input pair, 45.1 nV/rtHz from the NMOS sinks and 12.2 nV/rtHz from the ripple-reduction loop at 100 Hz (noise bench, extracted core). The Python model's own estimate at tt with FBB = 1 is 56.7 nV/rtHz (model bench, `noise_model_nv`, extracted core, and 56.6 nV/rtHz on the schematic).
+The residual offset with mismatch is run at tt only, in the sign-off run. The row binds at every corner, and at ss_cold a sample that settle holds fails it (see `signoff/pending`). Without mismatch the whole amplifier's chopped offset is -15.4 uV at tt, -6.3 uV at ss_cold and -31.8 uV at ff_hot with FBB = 1 (model bench, `offset_transistor_uv`, extracted core, sign-off run), and the model predicts -8.0 uV, +7.9 uV and -14.1 uV from the static offset alone. The rest depends on the chopping frequency and the dead time. The systematic part comes from the unchopped cascodes, whose drains sit at O1 on one side and at the mirror's gate on the other. The noise is estimated from `.noise` on the static signal path (choppers held in one phase), with the sources ahead of the current choppers folded around the odd harmonics of 20 kHz up to the ninth and the others kept at baseband, because ngspice has no periodic noise analysis. At tt with FBB = 1 the estimate splits into 37.6 nV/rtHz from the input pair, 45.1 nV/rtHz from the NMOS sinks and 12.2 nV/rtHz from the ripple-reduction loop at 100 Hz (noise bench, extracted core). The Python model's own estimate at tt with FBB = 1 is 56.7 nV/rtHz (model bench, `noise_model_nv`, extracted core, and 56.6 nV/rtHz on the schematic).
 
 ![Input noise estimate at tt with FBB = 1](noise_tt.png)
 
@@ -82,7 +84,7 @@ The triangle left by the loop, as OUT's peak-to-peak outside 2 us after each clo
 | ss_cold | 5 mV to 89 mV | 0.23 mV to 2.49 mV in nine samples | `signoff sim sweeps/datasheet.toml offset --corner ss_cold`, schematic |
 | ff_hot | 19 mV to 170 mV | 0.65 mV to 1.74 mV | `signoff sim sweeps/datasheet.toml offset --corner ff_hot`, schematic |
 
-The figures before the loop are the offset bench's `ripple_mv` of the previous design, at tt with the drawn core extracted and at ss_cold and ff_hot on the schematic. At ss_cold the slowest of the nine samples is still settling at 2.5 ms (it falls under 2 mV for good at 2.65 ms to 2.7 ms). In the tenth sample at ss_cold (sample 6) the supply detector of `settle` reads the 1.62 V supply as low, so `settle` keeps the gates tied, the feedback open and the loop at zero correction throughout, and OUT carries a triangle of 55 mV to 56 mV and an offset of 78 uV to 84 uV. That is a fault of the detector's mismatch at the lowest supply, not of the loop, and it stands in `signoff/pending`.
+The figures before the loop are the offset bench's `ripple_mv` of the previous design, at tt with the drawn core extracted and at ss_cold and ff_hot on the schematic. At ss_cold the slowest of the nine samples is still settling at 2.5 ms (it falls under 2 mV for good at 2.65 ms to 2.7 ms). In the tenth sample at ss_cold (sample 6) the supply detector of `settle` reads the 1.62 V supply as low, so `settle` keeps the gates tied, the feedback open and the loop at zero correction throughout, and OUT carries a triangle of 55 mV to 56 mV and an offset of 78 uV to 84 uV. The amplifier does not amplify in a held sample, and a held sample of another seed fails the offset row. That is a fault of the detector's mismatch at the lowest supply, not of the loop, and it stands in `signoff/pending`.
 
 The loop's noise enters at the folding nodes like the sinks' and adds 11.6 nV/rtHz to 12.7 nV/rtHz to the input noise estimate (noise bench, `split_rrl_nv`, estimate from `.noise`, extracted core). With both clocks held low the demodulator's four switches all conduct, so the integrator's input is shorted and the loop holds its state.
 
@@ -176,7 +178,7 @@ The reference starts from 0 V within 20 us of a 10 us supply ramp at every corne
 - it has 25 mV to 33 mV of hysteresis on slow ramps;
 - it draws 0.24 uA at ss_cold to 0.44 uA at ff_hot (block_settle bench, schematic).
 
-Until the timer runs out, VGP and VGN are tied to VCM and the load gate to VBP, CP and CN are held at the inputs' mean, and OUT is opened from the feedback capacitors. The gates are released 3.0 ms to 4.3 ms after the detector trips, the input and feedback paths 0.33 ms to 1.7 ms later, and the load gate last. After a 10 us ramp from 0 V the load gate is released, and the output is valid, 3.5 ms to 7.5 ms after the start (powerup bench, extracted core). After every dip below the falling trip the same sequence runs again.
+Until the timer runs out, VGP and VGN are tied to VCM and the load gate to VBP, CP and CN are held at the inputs' mean, and OUT is opened from the feedback capacitors. The gates are released 3.0 ms to 4.3 ms after the detector trips, the input and feedback paths 0.33 ms to 1.7 ms later, and the load gate last. After a 10 us ramp from 0 V the load gate is released, and the output is valid, 3.5 ms to 7.5 ms after the start (powerup bench, extracted core). A dip to 1.3 V runs the same sequence again, and so does a start from 0 V. A dip that stops the reference without reaching 0 V (to 0.8 V, for example) leaves the timer latched, so the sequence does not run again.
 
 After a 10 us ramp or a dip to 1.3 V, with 2 mV of input present throughout (powerup bench, rows `powerup_supply`, `powerup_ripple`, `powerup_bias`, `dip_supply`, `dip_ripple` and `dip_bias`):
 
