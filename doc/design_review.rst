@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, and a 
      - Phase margin read in the 40 dB loop, where the crossover at about 2.8 kHz gives about 90 degrees whatever the second stage does, so a compensation fault could not fail the row.
      - high
      - ``pm_deg`` is the OTA's margin in unity feedback with the choppers static, the ADC load and the Cin, Cfb and Cp loading, read by double injection with no inductor in the loop. The bench prints no margin unless exactly one 0 dB crossing lies between 60 kHz and 600 kHz. The 40 dB loop's margin is printed beside it and judged by nothing.
-     - loopgain bench, row ``phase_margin``, and the planted fault with the Miller capacitor's bottom plates on VSS, which reads -40 to -62 degrees. A quarter of Cc alone read 59 and 67 degrees at tt and ss_cold, and a shorted nulling resistor alone 54 to 63 degrees, so neither serves as the fault.
+     - loopgain bench, row ``phase_margin``, and the planted fault with the Miller capacitor's bottom plates on VSS, which reads -40 to -62 degrees. In copies with the drawn core extracted, a quarter of Cc alone reads 27 degrees at ss_cold and crosses 0 dB above the band at tt and ff_hot, and a shorted nulling resistor alone reads 32 to 42 degrees.
    * - DR2
      - The junction figure was the current into WELL, which is negative when the junction is forward biased, so a lone maximum was met only by a negative figure.
      - high

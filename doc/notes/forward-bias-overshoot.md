@@ -31,6 +31,8 @@ Schematic, FBB = 1. The largest S - WELL is taken over the whole run.
 
 The steps bench holds 2 mV across the inputs and moves both inputs by +0.3 V and then -0.3 V with 10 us edges. With FBB = 0, S - WELL stays below 2 mV in the same runs.
 
+The bulkloop margins in this note were read before the double injection's current term was corrected (see the note on the loop-gain injection), and are 15 to 30 degrees high.
+
 ## Start-up at ss_cold after settle joined
 
 With `settle` in the top and its ties built as transmission gates, the startup bench read 0.419 V at ss_cold with FBB = 1 on the 10 us ramp. About 45 us into the start, GEN fell 0.1 V below its final value while the sinks came up with the reference. The pull-up had been left weak, and its gate needed about 25 us to slew the 0.3 V to full conduction at the driver's 40 nA.
