@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. A third round on the plan of the ripple-reduction loop, the transitions of the bias and power-down added DR17 to DR21, a review of the landed design with its drawn core added DR22 to DR29, and a reading of the documents against the circuit added DR30. An entry whose cover comes with a later revision says so. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added two cases (R1 and R2). Runs of the first cut from a real start and after steps added R3 to R13, the review of the revision that followed added DR12 to DR16, and runs of that revision added R14 and R15. A third round on the plan of the ripple-reduction loop, the transitions of the bias and power-down added DR17 to DR21, a review of the landed design with its drawn core added DR22 to DR29, a reading of the documents against the circuit added DR30, and a test of the loop-gain benches on ideal loops added DR31. An entry whose cover comes with a later revision says so. Each finding below was worked as a concrete failing case. The cover column names the bench, row or test that now shows it, and a cover that is not built yet is said to be pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, and a 
      - Phase margin read in the 40 dB loop, where the crossover at about 2.8 kHz gives about 90 degrees whatever the second stage does, so a compensation fault could not fail the row.
      - high
      - ``pm_deg`` is the OTA's margin in unity feedback with the choppers static, the ADC load and the Cin, Cfb and Cp loading, read by double injection with no inductor in the loop. The bench prints no margin unless exactly one 0 dB crossing lies between 60 kHz and 600 kHz. The 40 dB loop's margin is printed beside it and judged by nothing.
-     - loopgain bench, row ``phase_margin``, and the planted fault with the Miller capacitor's bottom plates on VSS, which reads -40 to -62 degrees. In copies with the drawn core extracted, a quarter of Cc alone reads 27 degrees at ss_cold and crosses 0 dB above the band at tt and ff_hot, and a shorted nulling resistor alone reads 32 to 42 degrees.
+     - loopgain bench, row ``phase_margin``, and the planted fault with the Miller capacitor's bottom plates on VSS, which reads -30.5 to -17.9 degrees (sign-off run). In copies with the drawn core extracted, a quarter of Cc alone reads 27 degrees at ss_cold and crosses 0 dB above the band at tt and ff_hot, and a shorted nulling resistor alone reads 32 to 42 degrees.
    * - DR2
      - The junction figure was the current into WELL, which is negative when the junction is forward biased, so a lone maximum was met only by a negative figure.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before design work began, and a 
      - A pull-up of ``bulkgen`` sourced from S cannot be driven by the error amplifier and robs the tail.
      - high
      - The pull-up is a low-threshold pfet sourced from S in a well of its own, so its current follows S, and its gate is driven by a pfet copy of the error amplifier's feedback branch against two reference sink units, which swings to either rail. The Miller capacitor sits across the pull-up alone, with 0.6 pF from S to its gate, so a lift of GEN turns the pull-up further on. A narrow pfet on the reference's bottom node pulls the gate down without reference current, which keeps GEN at S (block_bulk, ``bias_off_v`` within 36 uV). The pull-up's 0.19 uA from S is returned by a ninth tail finger.
-     - steps bench (+0.3 V and -0.3 V common-mode steps, 10 us edges): S - WELL peaks at 0.312 V, 0.376 V and 0.298 V at tt, ss_cold and ff_hot against 0.473 V, 0.483 V and 0.420 V before, row ``bias_steps``; bulkloop bench, 74 to 80 degrees on the schematic and 75 to 92 degrees with the drawn core extracted, row ``bulk_margin``.
+     - steps bench (+0.3 V and -0.3 V common-mode steps, 10 us edges): S - WELL peaks at 0.312 V, 0.376 V and 0.298 V at tt, ss_cold and ff_hot against 0.473 V, 0.483 V and 0.420 V before, row ``bias_steps``; bulkloop bench, 57.4 to 62.7 degrees with the drawn core extracted (sign-off run), row ``bulk_margin``.
    * - DR16
      - ``inpair`` had no VSS port for the substrate ring, so LVS pin matching would fail and the well-tap fault had no net to strap to.
      - medium
@@ -186,7 +186,7 @@ The plan was reviewed against the specification before design work began, and a 
      - The new runs of the loop, the transitions and power-down would take CI past 30 minutes.
      - medium
      - The triangle row reads the offset bench's ten samples at tt, lengthened from 2 ms to 3.5 ms, and the other corners are a recorded run (``signoff sim sweeps/datasheet.toml offset``). The loop's new benches (kick, clocks_stopped) run one amplifier for 3 ms to 3.5 ms.
-     - the CI time of the clean-clone run: 29 min 57 s on 8 cores (spec 783 s, faults 927 s), at the 30-minute aim with no margin.
+     - the CI time of the clean-clone run of 2026-12-25: 41 min 31 s on 8 cores (spec 1066 s, faults 1312 s), over the 30-minute aim. An earlier clean-clone run of the same day, with the same benches, took 29 min 57 s.
    * - DR21
      - The part of an ADC kick that lands after the next clock edge is demodulated with the wrong sign and moves the correction, 13 mV of triangle for a kick 0.1 us before an edge.
      - medium
@@ -237,3 +237,8 @@ The plan was reviewed against the specification before design work began, and a 
      - medium
      - Pin tables give 200 ns; start-up and offset text say what runs showed.
      - none: words only.
+   * - DR31
+     - The double injection's current term had its sign reversed, so every phase margin read 15 to 30 degrees high.
+     - high
+     - Ti = i(vinj)/(1 - i(vinj)), in one file that both loop-gain benches include.
+     - ``tests/test_double_injection.py``: ideal loops of known margin.

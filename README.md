@@ -14,7 +14,7 @@ The CCIA amplifies the differential signal of a resistive bridge or a thermocoup
 
 ## Results
 
-The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-25, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other eleven blocks, the ripple-reduction loop among them, from their schematics. signoff writes "on the schematic" beside every row because those blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and eight of the nine planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic), three misses of the crossing runs (`make crossings`), and the supply detector of `settle`, which reads the lowest supply as low in one of ten mismatch samples at ss_cold. The whole of `.ci/run` took 29 min 57 s on 8 cores with nothing else running (spec 783 s, faults 927 s), and a second clean-clone run of the same design gave the same table.
+The table below is the spec table of the `signoff run signoff/ccia.toml` that `.ci/run` made on a clean clone of edd3c29 with an empty HOME on 2026-12-25, at the three sign-off corners (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and C) and both FBB settings, copied as the run wrote it. In that run the drawn core (`chop_in`, `inpair` and `bulkmux`) was simulated from its extracted netlists (Magic, capacitance only), and the other eleven blocks, the ripple-reduction loop among them, from their schematics. signoff writes "on the schematic" beside every row because those blocks are not drawn. The noise figures are estimates from `.noise` on the static signal path. Every row was met, and eight of the nine planted faults were caught. The one that no row catches (CH4's phases swapped, harmless by symmetry) stands in `signoff/pending`, and the run ended SIGNOFF OPEN, so the state is not signed off. Also open in `signoff/pending`: the well's forward bias on a 10 ms supply ramp at ss_cold (0.419 V against 0.40 V, schematic), three misses of the crossing runs (`make crossings`), and the supply detector of `settle`, which reads the lowest supply as low in one of ten mismatch samples at ss_cold. The whole of `.ci/run` took 41 min 31 s on 8 cores with nothing else of the project running (spec 1066 s, faults 1312 s), over the 30-minute aim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The table below is the spec table of the `signoff run signoff/ccia.toml` that `.
 | input noise 100 Hz to 1 kHz (estimate from .noise) | at most 90 | 63.615 | nV/rtHz | ff_hot fbb=1 | 59.426 | 63.615 | met on the schematic |
 | input noise at typical with forward bias (estimate) | at most 70 | 61.465 | nV/rtHz | tt fbb=1 | 61.465 | 61.465 | met on the schematic (stretch) |
 | gain at 1 kHz relative to DC, chopping (extracted core) | at least -3 | -0.96083 | dB | ss_cold fbb=1 | -0.96083 | -0.27757 | met on the schematic |
-| OTA loop phase margin, choppers static | at least 55 | 99.3 | deg | ff_hot fbb=1 | 99.3 | 103.03 | met on the schematic |
+| OTA loop phase margin, choppers static | at least 55 | 75.223 | deg | ff_hot fbb=0 | 75.223 | 80.024 | met on the schematic |
 | reference start-up from 0 V to 90 % of settled current | at most 200 | 21.203 | us | ss_cold fbb=0 | 6.4522 | 21.203 | met on the schematic |
 | supply current, chopping | at most 8 | 6.4362 | uA | tt fbb=0 | 6.4336 | 6.4362 | met on the schematic |
 | input-pair bulk-junction current at 85 C with forward bias, share of supply current (extracted core) | at most 10 | 0.28708 | % | ss_cold fbb=1 temp=85 | 0.24627 | 0.28708 | met on the schematic |
@@ -33,7 +33,7 @@ The table below is the spec table of the `signoff run signoff/ccia.toml` that `.
 | S - WELL without forward bias, chopping | at least -0.01, at most 0.01 | -2.2037e-07 | V | tt fbb=0 | -2.2037e-07 | -9.8817e-08 | met on the schematic |
 | largest forward bias of the pair's well during start-up | at most 0.4 | 0.37622 | V | tt fbb=1 | 0.042034 | 0.37622 | met on the schematic |
 | largest forward bias of the pair's well during common-mode steps of +0.3 V and -0.3 V, chopping | at most 0.4 | 0.37543 | V | ss_cold fbb=1 | 0.00094199 | 0.37543 | met on the schematic |
-| phase margin of the bulk-bias loop through bulkmux and the well, choppers static | at least 55 | 74.884 | deg | tt fbb=1 | 74.884 | 92.22 | met on the schematic |
+| phase margin of the bulk-bias loop through bulkmux and the well, choppers static | at least 55 | 57.383 | deg | ss_cold fbb=1 | 57.383 | 62.734 | met on the schematic |
 | folding nodes over the sinks' saturation voltage, so the unchopped cascodes stay out | at least 100 | 122.8 | mV | ss_cold fbb=0 | 122.8 | 170.25 | met on the schematic |
 | tail saturation voltage | at most 100 | 75.215 | mV | ff_hot fbb=0 | 50.272 | 75.215 | met on the schematic |
 | tail over its saturation voltage | at least 50 | 119.76 | mV | ss_cold fbb=0 | 119.76 | 704.57 | met on the schematic |

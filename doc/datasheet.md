@@ -39,7 +39,8 @@ Worst case over the three corners and both FBB settings, from the sign-off run o
 | input noise, 100 Hz to 1 kHz (estimate from .noise) | at most 90 | 63.6 (ff_hot, FBB = 1) | 61.5 (FBB = 1), 59.4 (FBB = 0) | nV/rtHz |
 | residual input offset, ten mismatch samples at tt | ±100 | -27.6 | -27.6 to -7.6 | uV |
 | triangle at OUT outside 2 us after each edge, ten mismatch samples at tt | at most 2 | 1.06 | 0.31 to 1.06 | mV |
-| OTA phase margin in unity feedback, choppers static | at least 55 | 99.3 (ff_hot) | 101.6 | degrees |
+| OTA phase margin in unity feedback, choppers static | at least 55 | 75.2 (ff_hot) | 77.9 | degrees |
+| phase margin of the bulk-bias loop, FBB = 1, choppers static | at least 55 | 57.4 (ss_cold) | 57.6 | degrees |
 | supply current | at most 8 (tt) | 9.11 (ff_hot), 4.41 (ss_cold) | 6.44 | uA |
 | reference start-up from 0 V, 10 us ramp | at most 200 | 21.2 (ss_cold) | 6.5 | us |
 | junction current at 85 C, FBB = 1, share of supply current | at most 10 | 0.29 | 0.27 | % |
